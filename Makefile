@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+CELLS := nmos_device pmos_device nmos_pair pmos_pair ptap_ring ntap_ring
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
+
+.PHONY: all layout netlist signoff test pytest clean
+
+all: layout netlist signoff
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+layout: $(GDS)
+
+build/gds/%.gds: cells/%.spice $(SOURCES) | $(PYTHON)
+	$(PYTHON) layout/catalogue.py --out build/gds $*
+
+# the catalogue's netlists are the hand-written schematics in cells/
+netlist:
+
+signoff: layout
+	signoff run signoff/primitives.toml
+
+pytest: | $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+test: pytest signoff
+
+clean:
+	rm -rf build

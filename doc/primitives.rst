@@ -1,0 +1,73 @@
+Layout primitives
+=================
+
+Each primitive is a function that takes a ``klayout.db.Layout`` (database unit 1 nm, technology ``sg13g2``) and its parameters in um, creates one cell and returns a ``Drawn`` record. Its ``terminals`` map each net to a box and a kit layer, so that the caller can route to it. Sizes are handed to the kit's PCells as strings in the kit's form (``'2u'``). Rule values come from the kit's ``sg13g2_tech.json`` and layer numbers from ``sg13g2.lyp``, both read when the kit is loaded.
+
+A width or length below the kit's minimum, a size off the kit's 5 nm grid, a finger count below one, a unit count that the pattern cannot hold and any kit other than ``ihp-sg13g2`` raise ``ParameterError`` or ``KitError`` with the reason.
+
+Finger row
+----------
+
+The device and the pair are both drawn as one row of fingers from a single nmos or pmos PCell with ``ng`` equal to the number of fingers, dummies included. The PCell draws the diffusion, the poly fingers and the contacted source and drain strips. The row builder then assigns a net to every strip, adds the gate contacts and draws the straps.
+
+Fingers alternate in direction, so two neighbouring fingers share a strip, which must carry one net for both. The builder tries both starting roles and keeps the one that is consistent, preferring sources on the outer strips of the active fingers. An order that puts two nets on one strip is refused.
+
+Every finger is extended at both ends to a poly head of 0.30 x 0.30 um with one contact. Heads lie on one of two levels at each end: level 0 begins at the poly end cap (0.18 um beyond the active) and level 1 lies one head and one Metal1 space further out. A Metal1 bus runs over the heads of one gate net at one level, across the whole row. The top and bottom buses of a gate are joined by Metal3 risers over the net's outermost fingers, through Via1, a Metal2 pad and Via2.
+
+Source and drain strips are widened on Metal1 to 0.21 um to hold Via1. Each source or drain net has one Metal2 track across the fingers, over the active. The tracks divide the finger width equally, so a finger must be wide enough for all of them: 0.70 um for two tracks and 1.16 um for three.
+
+Dummy fingers sit at both ends. The dummy gate heads and the outer strip are joined on Metal1 and tied to the bulk net. The inner strip of a dummy is the outer strip of the active row, so the dummy also appears in the netlist as an off device on that net.
+
+device
+------
+
+``device(layout, kind, width, length, fingers, dummies=True, name=None, kit='ihp-sg13g2', nets=('G', 'S', 'D', 'B'))``
+
+One sg13_lv_nmos or sg13_lv_pmos of ``fingers`` fingers of ``width`` um each. Both gate ends are contacted on level 0. The outer active strips are sources when the finger count is even.
+
+====== ======== ============================================
+Net    Layer    Terminal
+====== ======== ============================================
+G      Metal3   left gate riser
+S      Metal2   source track (lower)
+D      Metal2   drain track (upper)
+B      Metal1   the dummies' outer strips (``bulk_links``)
+====== ======== ============================================
+
+guard ring
+----------
+
+``guard_ring(layout, kind, enclose, width=0.5, net=None, name=None, fill_well=True, kit='ihp-sg13g2')``
+
+A closed ring whose inner edge is the box ``enclose``. A ptap ring is Activ under pSD (enclosure ``pSD_c1``) in the substrate, on net VSS by default. An ntap ring is Activ in NWell (enclosure ``NW_e``), on net VDD by default. The NWell also fills the inside of the ring unless ``fill_well`` is false. Metal1 covers the whole ring, and each side carries a row of contacts at the least pitch, the corners counted once. The ring must be at least one contact and its two active enclosures wide (0.30 um).
+
+``enclose(layout, drawn, name)`` places a drawn row inside the ring of its kind, 0.3 um clear of its bounding box, and ties the dummies' outer strips to the ring on Metal1. A row of nmos gets a ptap ring and a row of pmos an ntap ring in NWell.
+
+pair
+----
+
+``pair(layout, kind, width, length, fingers, unit=1, dummies=True, name=None, kit='ihp-sg13g2', nets=('GA', 'GB', 'DA', 'DB', 'S', 'B'), ring=True, exit_length=0.5)``
+
+Two devices A and B of ``fingers`` fingers each, in units of ``unit`` fingers, placed in the order ABBA repeated. Each half must hold an even number of units. The order is symmetric about the centre line, so the centroids of A and B coincide.
+
+A's gate has its near bus (level 0) at the top and its far bus (level 1) at the bottom; B's is the other way round. Both gates therefore see the same poly length, bus length, contact count and via count. The risers of both gates run over the same span and are brought out through the top of the ring by Metal3 exits of equal length. The three Metal2 tracks are, from the bottom, DA, S and DB, all of one length, so that each drain lies one space from the source.
+
+With one finger a unit the strips alternate DA, S, DB, S and the two outer strips belong to A. A's drain then holds one strip more than B's (6 against 5 for ten fingers a half), and both dummies sit on DA. A unit of an even number of fingers puts sources on the outer strips, and the drains hold equal strips. The catalogue pair keeps ten fingers a half, as the specification asks, so it uses one-finger units.
+
+Catalogue
+---------
+
+``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair; instances named ``XD*`` are dummies) and labels every port on metal in the top cell.
+
+=========== ============================================== ====================
+Cell        Contents                                       Ports
+=========== ============================================== ====================
+nmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ptap   D G S VSS
+pmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ntap   D G S VDD
+nmos_pair   two halves of 10 fingers of 2 um, ptap         DA DB GA GB S VSS
+pmos_pair   two halves of 10 fingers of 2 um, ntap         DA DB GA GB S VDD
+ptap_ring   ring around a 10 x 6 um opening                VSS
+ntap_ring   ring in NWell around a 10 x 6 um opening       VDD
+=========== ============================================== ====================
+
+``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror, the resistor array and the MIM capacitor are not drawn yet and are listed there too.

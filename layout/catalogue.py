@@ -1,0 +1,95 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from slatik.layout.device import device  # noqa: E402
+from slatik.layout.geometry import DBU, Canvas  # noqa: E402
+from slatik.layout.kit import load  # noqa: E402
+from slatik.layout.pair import pair  # noqa: E402
+from slatik.layout.ring import enclose, guard_ring  # noqa: E402
+from slatik.netlist import read_subcircuit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def finger_size(instance):
+    fingers = int(instance.params.get("ng", "1"))
+    return instance.length_um("w") / fingers, instance.length_um("l"), fingers
+
+
+def build_device(layout, cell, kind):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    main = schematic.instance("XM1")
+    width, length, fingers = finger_size(main)
+    dummies = any(instance.name.upper().startswith("XD") for instance in schematic.instances)
+    drain, gate, source, bulk = main.nodes
+    row = device(layout, kind, width, length, fingers, dummies=dummies,
+                 name=f"{cell}_row", nets=(gate, source, drain, bulk))
+    return enclose(layout, row, cell), schematic.ports
+
+
+def build_pair(layout, cell, kind):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    half_a = schematic.instance("XMA")
+    half_b = schematic.instance("XMB")
+    if finger_size(half_a) != finger_size(half_b):
+        raise SystemExit(f"{cell}: the halves XMA and XMB differ in size")
+    width, length, fingers = finger_size(half_a)
+    dummies = any(instance.name.upper().startswith("XD") for instance in schematic.instances)
+    drain_a, gate_a, source, bulk = half_a.nodes
+    drain_b, gate_b, _, _ = half_b.nodes
+    drawn = pair(layout, kind, width, length, fingers, unit=1, dummies=dummies, name=cell,
+                 nets=(gate_a, gate_b, drain_a, drain_b, source, bulk))
+    return drawn, schematic.ports
+
+
+def build_ring(layout, cell, kind):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    opening = db.Box(0, 0, 10000, 6000)
+    drawn = guard_ring(layout, kind, opening, net=schematic.ports[0], name=cell)
+    return drawn, schematic.ports
+
+
+CELLS = {
+    "nmos_device": lambda layout: build_device(layout, "nmos_device", "nmos"),
+    "pmos_device": lambda layout: build_device(layout, "pmos_device", "pmos"),
+    "nmos_pair": lambda layout: build_pair(layout, "nmos_pair", "nmos"),
+    "pmos_pair": lambda layout: build_pair(layout, "pmos_pair", "pmos"),
+    "ptap_ring": lambda layout: build_ring(layout, "ptap_ring", "ptap"),
+    "ntap_ring": lambda layout: build_ring(layout, "ntap_ring", "ntap"),
+}
+
+
+def label_pins(drawn, ports):
+    canvas = Canvas(drawn.cell.layout(), drawn.cell, drawn.kit)
+    for port in ports:
+        terminal = drawn.terminal(port)
+        canvas.label(terminal.layer, port, terminal.box)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="build the catalogue cells as GDS")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args()
+    load()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"no catalogue cell {name}")
+        layout = db.Layout()
+        layout.dbu = DBU
+        layout.technology_name = "sg13g2"
+        drawn, ports = CELLS[name](layout)
+        label_pins(drawn, ports)
+        layout.write(str(out / f"{name}.gds"))
+        print(f"{name}: {drawn.cell.dbbox().width():.2f} x {drawn.cell.dbbox().height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

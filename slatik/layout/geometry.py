@@ -1,0 +1,109 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import ParameterError, load
+
+DBU = 0.001
+
+
+@dataclass
+class Terminal:
+    """Where a net can be reached: a box (database units) on one kit layer."""
+
+    layer: str
+    box: db.Box
+
+    def um(self):
+        return self.box.to_dtype(DBU)
+
+
+@dataclass
+class Drawn:
+    """A primitive's cell and its named terminals."""
+
+    cell: db.Cell
+    kit: object
+    kind: str
+    terminals: dict = field(default_factory=dict)
+    bulk_links: list = field(default_factory=list)
+    info: dict = field(default_factory=dict)
+
+    def terminal(self, net):
+        if net not in self.terminals:
+            raise KeyError(f"cell {self.cell.name} has no terminal {net}")
+        return self.terminals[net]
+
+
+class Canvas:
+    """Draws rectangles on kit layers into one cell, in database units."""
+
+    def __init__(self, layout, cell, kit):
+        if abs(layout.dbu - DBU) > 1e-12:
+            raise ParameterError(f"the layout's database unit must be {DBU} um, not {layout.dbu}")
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.grid = nm(kit.rule("grid"))
+
+    def index(self, name):
+        layer, datatype = self.kit.layer(name)
+        return self.layout.layer(layer, datatype)
+
+    def box(self, name, left, bottom, right, top):
+        box = db.Box(int(left), int(bottom), int(right), int(top))
+        for value in (box.left, box.bottom, box.right, box.top):
+            if value % self.grid:
+                raise ParameterError(f"{name} shape {box} is off the kit's {self.grid} nm grid")
+        self.cell.shapes(self.index(name)).insert(box)
+        return box
+
+    def label(self, layer, text, box):
+        """A pin shape and its text on a metal layer, e.g. layer 'Metal2'."""
+        self.cell.shapes(self.index(f"{layer}.pin")).insert(box)
+        self.cell.shapes(self.index(f"{layer}.text")).insert(db.Text(text, db.Trans(box.center())))
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def snap_up(value, grid):
+    return -(-int(value) // grid) * grid
+
+
+def snap_down(value, grid):
+    return (int(value) // grid) * grid
+
+
+def kit_of(kit):
+    return load(kit)
+
+
+def check_kind(kind, allowed=("nmos", "pmos")):
+    if kind not in allowed:
+        raise ParameterError(f"kind must be one of {', '.join(allowed)}, not {kind!r}")
+
+
+def check_size(kit, kind, width, length):
+    """Width of one finger and gate length, in um, against the kit's minima and grid."""
+    min_width = kit.min_width(kind)
+    min_length = kit.min_length(kind)
+    if width < min_width - 1e-9:
+        raise ParameterError(f"finger width {width} um is below the kit's minimum {min_width} um for {kind}")
+    if length < min_length - 1e-9:
+        raise ParameterError(f"gate length {length} um is below the kit's minimum {min_length} um for {kind}")
+    grid = nm(kit.rule("grid"))
+    for name, value in (("finger width", width), ("gate length", length)):
+        if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % grid:
+            raise ParameterError(f"{name} {value} um is off the kit's {grid} nm grid")
+    # the kit's PCells lose their contacts on narrow fingers off a 10 nm step
+    if width < 0.3 and nm(width) % 10:
+        raise ParameterError(f"finger width {width} um under 0.3 um must be a multiple of 10 nm")
+
+
+def check_count(name, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ParameterError(f"{name} must be a whole number, not {value!r}")
+    if value < least:
+        raise ParameterError(f"{name} must be at least {least}, not {value}")

@@ -1,0 +1,312 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .geometry import Canvas, Drawn, Terminal, check_count, check_size, nm, snap_up
+from .kit import um
+from .kit import ParameterError
+
+DUMMY = "dummy"
+
+
+@dataclass
+class Member:
+    """One device of a row: the nets of its gate, source and drain."""
+
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclass
+class Rules:
+    cont: int
+    cont_space: int
+    poly_cont_enclosure: int
+    cont_poly_to_active: int
+    poly_endcap: int
+    poly_space: int
+    m1_space: int
+    via: int
+    via_space: int
+    via_m1_enclosure: int
+    via_m1_endcap: int
+    metal_width: int
+    metal_space: int
+    metal_enclosure: int
+    metal_endcap: int
+    metal_area: float
+    grid: int
+
+    @classmethod
+    def of(cls, kit):
+        return cls(
+            cont=nm(kit.rule("Cnt_a")),
+            cont_space=nm(kit.rule("Cnt_b")),
+            poly_cont_enclosure=nm(kit.rule("Cnt_d")),
+            cont_poly_to_active=nm(kit.rule("Cnt_e")),
+            poly_endcap=nm(kit.rule("Gat_c")),
+            poly_space=nm(kit.rule("Gat_b")),
+            m1_space=nm(kit.rule("M1_b")),
+            via=nm(kit.rule("V1_a")),
+            via_space=nm(kit.rule("V1_b")),
+            via_m1_enclosure=nm(kit.rule("V1_c")),
+            via_m1_endcap=nm(kit.rule("V1_c1")),
+            metal_width=nm(kit.rule("Mn_a")),
+            metal_space=nm(kit.rule("Mn_b")),
+            metal_enclosure=nm(kit.rule("Mn_c")),
+            metal_endcap=nm(kit.rule("Mn_c1")),
+            metal_area=kit.rule("Mn_d") * 1e6,
+            grid=nm(kit.rule("grid")),
+        )
+
+
+def assign_strips(fingers, members, bulk, dummies):
+    """Net of each diffusion strip of a row of fingers, or a ParameterError.
+
+    Fingers alternate in direction, so each strip is shared by two neighbours and
+    must carry the same net from both sides.
+    """
+    count = len(fingers)
+    choices = []
+    for first in ("source", "drain"):
+        nets = []
+        consistent = True
+        for strip in range(count + 1):
+            sides = []
+            for finger, side in ((strip - 1, "right"), (strip, "left")):
+                if not 0 <= finger < count:
+                    continue
+                role = first if (finger % 2 == 0) == (side == "left") else _other(first)
+                sides.append(_strip_net(fingers, finger, side, role, members, bulk, dummies))
+            named = {net for net in sides if net is not None}
+            if len(named) > 1:
+                consistent = False
+                break
+            nets.append(named.pop() if named else bulk)
+        if consistent:
+            ends = [nets[dummies], nets[count - dummies]]
+            sources = {member.source for member in members.values()}
+            choices.append((sum(net in sources for net in ends), nets))
+    if not choices:
+        raise ParameterError("the finger order puts two different nets on one shared diffusion strip")
+    choices.sort(key=lambda choice: -choice[0])
+    return choices[0][1]
+
+
+def _other(role):
+    return "drain" if role == "source" else "source"
+
+
+def _strip_net(fingers, finger, side, role, members, bulk, dummies):
+    key = fingers[finger]
+    if key != DUMMY:
+        return getattr(members[key], role)
+    count = len(fingers)
+    outward = finger < dummies and side == "left" or finger >= count - dummies and side == "right"
+    neighbour = finger - 1 if side == "left" else finger + 1
+    if outward or not 0 <= neighbour < count or fingers[neighbour] == DUMMY:
+        return bulk
+    return None
+
+
+def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
+             levels, strap_order, dummies):
+    """One row of fingers from a single kit PCell, with its gate heads, buses and straps.
+
+    fingers: member key or DUMMY for each finger, left to right.
+    levels: gate net -> (top level, bottom level); 0 is next to the active, 1 beyond it.
+    strap_order: source and drain nets, one Metal2 track each, bottom to top.
+    """
+    check_size(kit, kind, width, length)
+    check_count("fingers", len(fingers))
+    rules = Rules.of(kit)
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell, kit)
+
+    pcell = layout.create_cell(kind, "SG13_dev", {
+        "w": um(width * len(fingers)), "l": um(length), "ng": str(len(fingers))})
+    if pcell is None:
+        raise ParameterError(f"kit {kit.name} has no {kind} PCell")
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+
+    strips, polys, active = _read_pcell(layout, pcell, kit, len(fingers))
+    nets = assign_strips(fingers, members, bulk, dummies)
+
+    heads = _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels)
+    straps = _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order)
+    bulk_links = _draw_dummy_ties(canvas, rules, strips, nets, bulk, fingers, heads["heads"], active)
+
+    drawn = Drawn(cell=cell, kit=kit, kind=kind, bulk_links=bulk_links)
+    drawn.terminals.update(straps["terminals"])
+    drawn.terminals.update(heads["terminals"])
+    drawn.info.update(
+        strips=strips, strip_nets=nets, fingers=list(fingers), polys=polys, active=active,
+        risers=heads["risers"], buses=heads["buses"], tracks=straps["tracks"],
+        exit_top=heads["exit_top"], bulk=bulk)
+    return drawn
+
+
+def _read_pcell(layout, pcell, kit, count):
+    def merged(layer):
+        index = layout.find_layer(*kit.layer(layer))
+        if index is None:
+            return []
+        region = db.Region(pcell.begin_shapes_rec(index)).merged()
+        return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
+
+    metal = merged("Metal1")
+    polys = merged("GatPoly")
+    active = merged("Activ")
+    if len(metal) != count + 1 or len(polys) != count or len(active) != 1:
+        raise ParameterError(
+            f"the kit's PCell drew {len(metal)} strips and {len(polys)} fingers for {count} fingers")
+    return metal, polys, active[0]
+
+
+def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
+    """Poly heads at both finger ends, Metal1 buses over them and Metal3 risers joining the buses."""
+    length = polys[0].width()
+    head = max(rules.cont + 2 * rules.poly_cont_enclosure, length)
+    step = head + max(rules.m1_space, rules.poly_space)
+    near_top = active.top + rules.poly_endcap
+    near_bottom = active.bottom - rules.poly_endcap - head
+
+    def head_box(finger, side, level):
+        centre = polys[finger].center().x
+        bottom = near_top + level * step if side == "top" else near_bottom - level * step
+        return db.Box(centre - head // 2, bottom, centre + head // 2, bottom + head)
+
+    active_fingers = [index for index, key in enumerate(fingers) if key != DUMMY]
+    span_left = polys[active_fingers[0]].center().x - head // 2
+    span_right = polys[active_fingers[-1]].center().x + head // 2
+
+    head_boxes = {}
+    for index, key in enumerate(fingers):
+        net = bulk if key == DUMMY else members[key].gate
+        for side_index, side in enumerate(("top", "bottom")):
+            level = 0 if key == DUMMY else levels[net][side_index]
+            box = head_box(index, side, level)
+            poly = polys[index]
+            if side == "top":
+                canvas.box("GatPoly", poly.left, poly.top, poly.right, box.bottom)
+            else:
+                canvas.box("GatPoly", poly.left, box.top, poly.right, poly.bottom)
+            canvas.box("GatPoly", box.left, box.bottom, box.right, box.top)
+            centre = box.center()
+            half = rules.cont // 2
+            canvas.box("Cont", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+            if key == DUMMY:
+                canvas.box("Metal1", box.left, box.bottom, box.right, box.top)
+            head_boxes[(index, side)] = box
+
+    buses = {}
+    for net, (top_level, bottom_level) in levels.items():
+        for side, level in (("top", top_level), ("bottom", bottom_level)):
+            row = head_box(active_fingers[0], side, level)
+            bus = canvas.box("Metal1", span_left, row.bottom, span_right, row.top)
+            buses.setdefault(net, []).append(bus)
+
+    # risers over each net's outermost fingers join its top and bottom buses
+    used_levels = [level for pair in levels.values() for level in pair]
+    highest = max(used_levels)
+    riser_bottom = head_box(active_fingers[0], "bottom", highest).center().y - rules.via // 2 - rules.metal_endcap
+    riser_top = head_box(active_fingers[0], "top", highest).center().y + rules.via // 2 + rules.metal_endcap
+    riser_width = snap_up(rules.via + 2 * rules.metal_endcap, rules.grid)
+    pad_height = snap_up(max(rules.metal_width, rules.via + 2 * rules.metal_enclosure) + 40, rules.grid)
+    pad_length = snap_up(max(rules.via + 2 * rules.metal_endcap, rules.metal_area / pad_height), 2 * rules.grid)
+
+    risers = {}
+    terminals = {}
+    for net in levels:
+        own = [index for index in active_fingers if members[fingers[index]].gate == net]
+        for index in sorted({own[0], own[-1]}):
+            x = polys[index].center().x
+            riser = canvas.box("Metal3", x - riser_width // 2, riser_bottom, x + riser_width // 2, riser_top)
+            risers.setdefault(net, []).append(riser)
+            for bus in buses[net]:
+                y = bus.center().y
+                half = rules.via // 2
+                canvas.box("Via1", x - half, y - half, x + half, y + half)
+                canvas.box("Metal2", x - pad_length // 2, y - pad_height // 2, x + pad_length // 2, y + pad_height // 2)
+                canvas.box("Via2", x - half, y - half, x + half, y + half)
+        terminals[net] = Terminal("Metal3", risers[net][0])
+    return {"terminals": terminals, "buses": buses, "risers": risers, "heads": head_boxes,
+            "exit_top": riser_top}
+
+
+def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order):
+    """Metal2 tracks across the fingers over the active, one for each source or drain net."""
+    strap_nets = [net for net in strap_order if net in nets]
+    missing = sorted({net for net in nets if net != bulk} - set(strap_nets))
+    if missing:
+        raise ParameterError(f"no strap track is given for {', '.join(missing)}")
+    count = len(strap_nets)
+    height = active.height()
+    track = (height - (count - 1) * rules.metal_space) // count
+    track -= track % rules.grid
+    via_inset = rules.via_m1_endcap
+    least = rules.via + via_inset + rules.metal_enclosure
+    if track < least:
+        need = (count * least + (count - 1) * rules.metal_space) / 1000
+        raise ParameterError(
+            f"finger width {height / 1000} um cannot hold {count} Metal2 straps; it must be at least {need} um")
+
+    # strip Metal1 widened so that a via fits inside it
+    strip_width = rules.via + 2 * rules.via_m1_enclosure
+    for strip in strips:
+        x = strip.center().x
+        canvas.box("Metal1", x - strip_width // 2, active.bottom, x + strip_width // 2, active.top)
+
+    signal = [index for index, net in enumerate(nets) if net != bulk]
+    left = strips[signal[0]].center().x - rules.via // 2 - rules.metal_endcap
+    right = strips[signal[-1]].center().x + rules.via // 2 + rules.metal_endcap
+    left -= left % rules.grid
+    right = snap_up(right, rules.grid)
+
+    terminals = {}
+    tracks = {}
+    for position, net in enumerate(strap_nets):
+        bottom = active.bottom + position * (track + rules.metal_space)
+        top = bottom + track
+        bar = canvas.box("Metal2", left, bottom, right, top)
+        terminals[net] = Terminal("Metal2", bar)
+        low = max(bottom + rules.metal_enclosure, active.bottom + via_inset)
+        high = min(top - rules.metal_enclosure, active.top - via_inset)
+        pitch = rules.via + rules.via_space
+        count_vias = max(1, (high - low + rules.via_space) // pitch)
+        used = count_vias * pitch - rules.via_space
+        start = low + ((high - low - used) // 2 // rules.grid) * rules.grid
+        vias = 0
+        for index in signal:
+            if nets[index] != net:
+                continue
+            x = strips[index].center().x
+            for row in range(count_vias):
+                y = start + row * pitch
+                canvas.box("Via1", x - rules.via // 2, y, x + rules.via // 2, y + rules.via)
+                vias += 1
+        tracks[net] = {"bar": bar, "vias": vias}
+    return {"terminals": terminals, "tracks": tracks}
+
+
+def _draw_dummy_ties(canvas, rules, strips, nets, bulk, fingers, heads, active):
+    """Each bulk strip is joined on Metal1 to the gate heads of the dummies beside it."""
+    half = (rules.via + 2 * rules.via_m1_enclosure) // 2
+    links = []
+    for index, net in enumerate(nets):
+        if net != bulk:
+            continue
+        x = strips[index].center().x
+        neighbours = [finger for finger in (index - 1, index) if 0 <= finger < len(fingers) and fingers[finger] == DUMMY]
+        if not neighbours:
+            continue
+        top = heads[(neighbours[0], "top")]
+        bottom = heads[(neighbours[0], "bottom")]
+        canvas.box("Metal1", x - half, bottom.bottom, x + half, top.top)
+        for finger in neighbours:
+            for side in ("top", "bottom"):
+                box = heads[(finger, side)]
+                canvas.box("Metal1", min(x, box.left), box.bottom, max(x, box.right), box.top)
+        links.append(db.Box(x - half, active.bottom, x + half, active.top))
+    return links

@@ -1,0 +1,92 @@
+import pytest
+
+from slatik.layout.kit import load
+from slatik.layout.pair import pair
+from tests.nets import mirrored, trace
+
+
+def count(region):
+    return region.merged().count()
+
+
+def length(region):
+    """Total length of bars on one layer, as area over the common width."""
+    return sum(polygon.bbox().width() * polygon.bbox().height() for polygon in region.merged().each())
+
+
+@pytest.fixture(params=[("nmos", 10, 1), ("pmos", 10, 1), ("nmos", 8, 2)], ids=lambda p: f"{p[0]}-{p[1]}x{p[2]}")
+def drawn(layout, request):
+    kind, fingers, unit = request.param
+    return pair(layout, kind, 2.0, 0.13, fingers, unit=unit, name="dut")
+
+
+def test_gates_alike(drawn):
+    kit = load()
+    gate_a = trace(drawn.cell, kit, "Metal3", drawn.terminal("GA").box)
+    gate_b = trace(drawn.cell, kit, "Metal3", drawn.terminal("GB").box)
+    assert count(gate_a["Cont"]) > 0
+    for layer in ("Cont", "Via1", "Via2"):
+        assert count(gate_a[layer]) == count(gate_b[layer]), layer
+    for layer in ("Metal1", "Metal2", "Metal3", "GatPoly"):
+        assert length(gate_a[layer]) == length(gate_b[layer]), layer
+    # no gate reaches a source or drain strap
+    assert gate_a["Metal2"].interacting(gate_b["Metal2"]).is_empty()
+
+
+def test_gate_exits_equal(drawn):
+    exits = drawn.info["exits"]
+    heights = {gate: sorted(box.height() for box in boxes) for gate, boxes in exits.items()}
+    assert heights["GA"] == heights["GB"]
+    tops = {box.top for boxes in exits.values() for box in boxes}
+    assert len(tops) == 1
+
+
+def test_each_gate_mirror_symmetric(drawn):
+    kit = load()
+    axis = drawn.info["active"].center().x
+    for gate in ("GA", "GB"):
+        net = trace(drawn.cell, kit, "Metal3", drawn.terminal(gate).box)
+        for layer in ("GatPoly", "Cont", "Metal1", "Via1", "Metal3"):
+            assert (mirrored(net[layer], axis) ^ net[layer]).is_empty(), (gate, layer)
+
+
+def test_source_strap_mirror_symmetric(drawn):
+    kit = load()
+    axis = drawn.info["active"].center().x
+    source = trace(drawn.cell, kit, "Metal2", drawn.terminal("S").box)
+    for layer in ("Metal2", "Via1", "Metal1"):
+        assert not source[layer].is_empty()
+        assert (mirrored(source[layer], axis) ^ source[layer]).is_empty(), layer
+
+
+def test_source_vias_split_evenly(drawn):
+    """Source vias beside A fingers and beside B fingers come in equal numbers."""
+    kit = load()
+    source = trace(drawn.cell, kit, "Metal2", drawn.terminal("S").box)
+    polys = drawn.info["polys"]
+    fingers = drawn.info["fingers"]
+    sides = {"A": 0, "B": 0}
+    for via in source["Via1"].each():
+        x = via.bbox().center().x
+        for index, poly in enumerate(polys):
+            if abs(poly.center().x - x) < 600 and fingers[index] in sides:
+                sides[fingers[index]] += 1
+    assert sides["A"] == sides["B"] > 0
+
+
+def test_drain_straps_same_length(drawn):
+    tracks = drawn.info["tracks"]
+    assert tracks["DA"]["bar"].width() == tracks["DB"]["bar"].width() == tracks["S"]["bar"].width()
+
+
+def test_drain_vias_even_units(layout):
+    drawn = pair(layout, "nmos", 2.0, 0.13, 8, unit=2, name="even")
+    tracks = drawn.info["tracks"]
+    assert tracks["DA"]["vias"] == tracks["DB"]["vias"]
+
+
+def test_drain_vias_single_finger_units(layout):
+    """With one-finger units the two outer strips are A's drain: one strip more than B."""
+    drawn = pair(layout, "nmos", 2.0, 0.13, 10, unit=1, name="odd")
+    nets = drawn.info["strip_nets"]
+    assert nets.count("DA") == nets.count("DB") + 1

@@ -1,0 +1,40 @@
+# slatik
+
+slatik is a Python library of layout primitives for the low-voltage CMOS devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos), drawn with klayout.db around the kit's SG13_dev PCells, and the analog blocks built from them. The first block is an inductorless tunable LNA for 1.80 to 1.88 GHz and 2.40 to 2.48 GHz; the next release adds a 3-bit flash ADC for the receiver's RSSI detector.
+
+This release holds the core of the primitive library and its catalogue:
+
+| Primitive | Function | Contents |
+|---|---|---|
+| device | `slatik.layout.device.device` | one MOSFET of nf fingers from the kit's nmos or pmos PCell, gate contacted at both finger ends and joined by Metal1 buses and Metal3 risers, source and drain strapped on Metal2, optional dummy fingers tied to the bulk net |
+| guard ring | `slatik.layout.ring.guard_ring` | a closed ptap ring (p+ in the substrate) or ntap ring (n+ in NWell), Metal1 over the whole ring, contacts on every side, sized to enclose a given box |
+| pair | `slatik.layout.pair.pair` | two devices A and B interdigitated ABBA, dummies at both ends, gate buses brought out on the same side at equal length, a source strap symmetric about the centre line, inside its ring |
+
+Every primitive takes a `klayout.db.Layout` and its parameters in um, creates one cell and returns it with named terminals (a box and a layer for each net). Rule values are read at run time from the kit's `sg13g2_tech.json` and layer numbers from its `sg13g2.lyp`. The primitives, their parameters and the catalogue are described in doc/primitives.rst.
+
+## Set-up on a fresh machine
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python packages are installed into `build/venv` from requirements.txt.
+
+    make          # builds every layout and netlist and runs the sign-off
+    make test     # runs pytest and every signoff run that CI runs
+
+CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. Its configuration for the catalogue is signoff/primitives.toml, which includes the locked specification signoff/primitives.limits.toml. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. That list also names every cell, row and fault of the specification that is not built yet. No release is cut while it holds a row.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| slatik/layout/ | primitives and the finger-row builder they share |
+| slatik/netlist.py | reader for the subcircuits in cells/ |
+| cells/ | hand-written schematics, one subcircuit a cell, and the source of the catalogue's device sizes |
+| layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
+| signoff/ | sign-off configuration, the copied limits files and the pending list |
+| tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
+| doc/ | the primitive manual, the design review and the LNA description |
+
+No Python package named in the specification was replaced.
