@@ -103,3 +103,10 @@ def test_device_without_dummies(layout):
     drawn = build(layout, "device", fingers=3, dummies=False)
     assert drawn.info["strip_nets"] == ["S", "D", "S", "D"]
     assert drawn.bulk_links == []
+
+
+@pytest.mark.parametrize("primitive", ["device", "pair"])
+def test_every_net_has_a_terminal(layout, primitive):
+    drawn = build(layout, primitive, **({"ring": False} if primitive == "pair" else {}))
+    nets = set(drawn.info["strip_nets"]) | {"G"} if primitive == "device" else set(drawn.info["strip_nets"]) | {"GA", "GB"}
+    assert set(drawn.terminals) == nets

@@ -140,6 +140,8 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
     drawn = Drawn(cell=cell, kit=kit, kind=kind, bulk_links=bulk_links)
     drawn.terminals.update(straps["terminals"])
     drawn.terminals.update(heads["terminals"])
+    if bulk_links:
+        drawn.terminals[bulk] = Terminal("Metal1", bulk_links[0])
     drawn.info.update(
         strips=strips, strip_nets=nets, fingers=list(fingers), polys=polys, active=active,
         risers=heads["risers"], buses=heads["buses"], tracks=straps["tracks"],
@@ -213,7 +215,7 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
     riser_bottom = head_box(active_fingers[0], "bottom", highest).center().y - rules.via // 2 - rules.metal_endcap
     riser_top = head_box(active_fingers[0], "top", highest).center().y + rules.via // 2 + rules.metal_endcap
     riser_width = snap_up(rules.via + 2 * rules.metal_endcap, rules.grid)
-    pad_height = snap_up(max(rules.metal_width, rules.via + 2 * rules.metal_enclosure) + 40, rules.grid)
+    pad_height = snap_up(max(rules.metal_width, rules.via + 2 * rules.metal_enclosure), rules.grid)
     pad_length = snap_up(max(rules.via + 2 * rules.metal_endcap, rules.metal_area / pad_height), 2 * rules.grid)
 
     risers = {}
