@@ -36,12 +36,20 @@ clean:
 	rm -rf build
 
 # studies of the design review, run outside CI; the kit's .spiceinit is copied beside the decks
-REVIEW := $(wildcard doc/review/*.sp)
+REVIEW := $(filter-out doc/review/corner_gain.sp,$(wildcard doc/review/*.sp))
+REVIEW_CORNERS := "mos_tt 27 1.2" "mos_ss 85 1.14" "mos_ss -40 1.14" "mos_ff -40 1.26" "mos_ff 85 1.26"
 
 review:
 	rm -rf build/review && mkdir -p build/review
-	cp $(REVIEW) $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	cp doc/review/*.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
 	cd build/review && for deck in $(notdir $(REVIEW)); do \
+	  echo "== $$deck"; \
 	  PDK=ihp-sg13g2 ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
 	  grep -E '^[a-z_0-9]+ += ' $${deck%.sp}.out; \
+	done
+	cd build/review && for corner in $(REVIEW_CORNERS); do \
+	  set -- $$corner; echo "== corner_gain.sp at $$1, $$2 C, $$3 V"; \
+	  printf '.lib cornerMOSlv.lib %s\n.temp %s\n.param vdd=%s\n' $$1 $$2 $$3 > corner.inc; \
+	  PDK=ihp-sg13g2 ngspice -b corner_gain.sp > corner_gain_$$1_$$2.out 2>&1 || exit 1; \
+	  grep -E '^(gain_m4|reverse_m2) ' corner_gain_$$1_$$2.out; \
 	done

@@ -27,9 +27,51 @@ The cases of the second review were found by reading the architecture and the LN
    * - 2
      - slatik architecture, LNA, Benches and figures (kick, enable, sp), and the ring_down row of the specification
      - The 8.8 pF output DC block into 50 ohm passes a 2.5 MHz oscillation at Z 36 dB less than the follower passes the fast kick, so ring_db passes a sustained oscillation as large as the kick. The 50 ns wait is an eighth of its period. The .op, .sp and .noise runs linearise about the operating point, mu starts at 100 MHz, and the enable bench keeps only the tone's component, so no other row is sure to fail. The kick bench names no BAND setting.
-     - Holds. The output reads -38.7 dB at 50 ns and -36.0 dB over the following period, and the oscillation at Z must be 6.3 times the kick's peak to fail the row. The 100 ps pulse seeds the slow loop about 50 dB below its fast peak at Z, so at T = 8.5 a loop that still grows stays 43 dB below that peak after 5 us.
+     - Holds. The output reads -38.7 dB at 50 ns and -36.0 dB over the following period, and the oscillation at Z must be 6.3 times the kick's peak to fail the row. The 100 ps pulse seeds the slow loop 34 to 46 dB below its fast peak at Z, so at T = 8.5 a loop that still grows stays 43 dB below that peak after 5 us.
      - The kick bench keeps ring_db and also follows Z for 5 us after the pulse at both BAND settings. It fails unless Z's deviation over the last microsecond is at least 20 dB below its deviation between 50 ns and 1 us.
      - not built yet
+
+Review of the change
+--------------------
+
+The rules that the second review added to the LNA description were examined as a change to the plan by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The LNA is not built, so each stays open with the rows it bears on (t_en and ring_down) in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20 8
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Study result
+     - Amended rule
+     - Status
+   * - C1
+     - high
+     - Enable time at BAND high. The loop's slow pole goes as RC (1 + T). At ss_cold_low the wcs passives and the cold rppd make every RC product 1.196 times longer, and gm4 over M6's output conductance rises from 35 to 38. The staggered example's 161 ns at BAND high then becomes 161 ns x 1.196 x (1 + 28.7) / (1 + 26.4) = 209 ns for the loop alone, worked by hand from the study figures, beyond the 200 ns row before EN logic and bias start-up are counted. Settling to 10% is also not settling to 1 dB.
+     - corner_gain.sp gives gm4/gds6 of 35.2, 29.5, 38.3, 38.9 and 31.6 at tt, ss_hot_low, ss_cold_low, ff_cold_high and ff_hot_high. gyrator_loop.sp gives 97 and 161 ns at tt for the two BAND settings.
+     - The slow pole is budgeted at ss_cold_low, BAND high, wcs. For a fixed interval after EN rises the coupling bias resistors are bypassed and the servo runs fast, so the loop starts near its operating point. Settling is judged to 1 dB.
+     - not built yet
+   * - C2
+     - high
+     - The loop leaves out M10. Y reaches X through M2's output conductance, and X drives Z through M10's coupling and M10 with the same sign as M4. With the cancellation condition at low frequency, gm10 is 4 to 8 times gm4, so the M10 path adds 5 to 11 to T and a fourth high-pass section.
+     - corner_gain.sp gives M2's reverse transfer as 0.078 to 0.113 over the five corners. m10_path.sp, with the M4 path at 26.4 and sections of 0.5, 30 and 30 ns, gives 50.5 degrees at 13.8 MHz without the M10 path, 10.7 degrees at 3.7 MHz with 5 from it and -3.4 degrees at 3.0 MHz with 8.
+     - T is (gm4 + A gm10) RZ, and M10's coupling is one of the staggered sections.
+     - not built yet
+   * - C3
+     - medium
+     - The margin cannot be measured as written. Three loops share Z (through M4, through M10 and the servo's own loop), so a margin read at M4's gate hides the M10 path. The rule named no frequency range, although the loop also crosses unity near the band, and the crossings outside CI did not judge it.
+     - Worked by reasoning from C2; no separate deck.
+     - Break at Z and again at the servo output with the gyrator closed, inject voltage and current at each break, judge below 100 MHz, and run the check at the crossings too.
+     - not built yet
+   * - C4
+     - low
+     - Kick bench details. The change did not say which figure fails when Z does not decay, Z is no pin and so has no name in an extracted netlist, a fast ring at Z with a Q above about 80 can set the reference and hide a slow loop, and the seeding figure of 50 dB did not match the deck.
+     - kick_floor.sp, with the kit's M4, leaves the slow deviation 174 dB down after 5 us when the loop is stable, so the figure is not limited by ngspice's tolerance. z_follow.sp gives 34 to 46 dB for the seeding.
+     - The bench prints ring_db as the specification defines it and ring_z_db for the project's own row ring_down_z. Z is labelled on metal. The probe on Z goes through an ideal 50 MHz low-pass. The seeding figure reads 34 to 46 dB.
+     - not built yet
+
+The reviewer found no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
 
 Study runs
 ----------
