@@ -34,7 +34,7 @@ The cases of the second review were found by reading the architecture and the LN
 Review of the change
 --------------------
 
-The rules that the second review added to the LNA description were examined as a change to the plan by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The LNA is not built, so each stays open with the rows it bears on (t_en and ring_down) in signoff/pending.
+The rules that the second review added to the LNA description were examined as a change to slatik architecture by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The LNA is not built, so each stays open with the rows it bears on (t_en and ring_down) in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The rules that the second review added to the LNA description were examined as a
      - Status
    * - C1
      - high
-     - Enable time at BAND high. The loop's slow pole goes as RC (1 + T). At ss_cold_low the wcs passives and the cold rppd make every RC product 1.196 times longer, and gm4 over M6's output conductance rises from 35 to 38. The staggered example's 161 ns at BAND high then becomes 161 ns x 1.196 x (1 + 28.7) / (1 + 26.4) = 209 ns for the loop alone, worked by hand from the study figures, beyond the 200 ns row before EN logic and bias start-up are counted. Settling to 10% is also not settling to 1 dB.
+     - Enable time at BAND high. The loop's slow pole goes as RC (1 + T). At ss_cold_low the wcs passives and the cold rppd make every RC product 1.196 times longer, and gm4 over M6's output conductance rises from 35 to 38. The staggered example's 161 ns at BAND high then becomes 161 ns x 1.196 x (1 + 28.7) / (1 + 26.4) = 209 ns for the loop alone (a hand calculation from the study figures), beyond the 200 ns row before EN logic and bias start-up are counted. Settling to 10% is also not settling to 1 dB.
      - corner_gain.sp gives gm4/gds6 of 35.2, 29.5, 38.3, 38.9 and 31.6 at tt, ss_hot_low, ss_cold_low, ff_cold_high and ff_hot_high. gyrator_loop.sp gives 97 and 161 ns at tt for the two BAND settings.
      - The slow pole is budgeted at ss_cold_low, BAND high, wcs. For a fixed interval after EN rises the coupling bias resistors are bypassed and the servo runs fast, so the loop starts near its operating point. Settling is judged to 1 dB.
      - not built yet
