@@ -30,24 +30,15 @@ def test_garbled_length(text):
         value_um(text)
 
 
-def test_missing_file():
-    with pytest.raises(NetlistError, match="no netlist"):
-        read_subcircuit(CASES / "absent.spice", "two")
-
-
-def test_missing_subcircuit():
-    with pytest.raises(NetlistError, match="has no subcircuit"):
-        read_subcircuit(CASES / "netlist_continued.spice", "three")
-
-
-def test_garbled_line():
-    with pytest.raises(NetlistError, match="cannot read line"):
-        read_subcircuit(CASES / "netlist_garbled.spice", "bad")
-
-
-def test_unclosed_subcircuit():
-    with pytest.raises(NetlistError, match="has no .ends"):
-        read_subcircuit(CASES / "netlist_unclosed.spice", "open")
+@pytest.mark.parametrize("case, name, message", [
+    ("absent.spice", "two", "no netlist"),
+    ("netlist_continued.spice", "three", "has no subcircuit"),
+    ("netlist_garbled.spice", "bad", "cannot read line"),
+    ("netlist_unclosed.spice", "open", "has no .ends"),
+])
+def test_bad_input_fails(case, name, message):
+    with pytest.raises(NetlistError, match=message):
+        read_subcircuit(CASES / case, name)
 
 
 def test_missing_parameter():
