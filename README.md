@@ -19,7 +19,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLa
     make          # builds every layout and netlist and runs the sign-off
     make test     # runs pytest and every signoff run that CI runs
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI.
 
 ## Sign-off
 
