@@ -108,5 +108,5 @@ def test_device_without_dummies(layout):
 @pytest.mark.parametrize("primitive", ["device", "pair"])
 def test_every_net_has_a_terminal(layout, primitive):
     drawn = build(layout, primitive, **({"ring": False} if primitive == "pair" else {}))
-    nets = set(drawn.info["strip_nets"]) | {"G"} if primitive == "device" else set(drawn.info["strip_nets"]) | {"GA", "GB"}
-    assert set(drawn.terminals) == nets
+    gates = {"G"} if primitive == "device" else {"GA", "GB"}
+    assert set(drawn.terminals) == set(drawn.info["strip_nets"]) | gates
