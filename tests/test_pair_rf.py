@@ -1,0 +1,196 @@
+"""pair_rf on the catalogue pair and on the single-sided case, against a hand calculation of the gate feed."""
+import importlib.util
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from slatik.layout.geometry import DBU
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "tests/cases/pair_rf.toml"
+ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+FIGURES = ("rg_a_ohm", "rg_b_ohm", "rg_model_ohm", "cgg_a_ff", "cgg_b_ff", "cgg_model_ff")
+
+
+def load_module(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_itf(path):
+    """Sheet resistance of each conductor and resistance of each via, in ohm."""
+    if not path.is_file():
+        raise FileNotFoundError(f"no interconnect file {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}", line)
+        if not match:
+            continue
+        key = "RPSQ" if match.group(1) == "CONDUCTOR" else "RPV"
+        found = re.search(rf"\b{key}=([0-9.eE+-]+)", match.group(3))
+        if found:
+            values[match.group(2)] = float(found.group(1))
+    for name in ("GatPoly", "Metal1", "Metal3", "Cont", "Via1", "Via2"):
+        if name not in values:
+            raise ValueError(f"{path} gives no resistance for {name}")
+    return values
+
+
+def parse_figures(text, bench, corner):
+    """Figures of one bench and corner from the line that signoff sim prints."""
+    match = re.search(rf"^{bench} {corner}: (.*)$", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no figures of {bench} at {corner} in the output")
+    figures = {}
+    for item in match.group(1).split(", "):
+        name, sep, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"cannot read figure {item!r}") from None
+        if not sep:
+            raise ValueError(f"cannot read figure {item!r}")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"{bench} printed no {', '.join(missing)}")
+    return figures
+
+
+def draw(variant):
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    if variant == "double":
+        catalogue = load_module(ROOT / "layout" / "catalogue.py")
+        drawn, ports = catalogue.CELLS["nmos_pair"](layout)
+        catalogue.label_pins(drawn, ports)
+    else:
+        drawn, _ = load_module(ROOT / "tests" / "cases" / "single_sided_pair.py").single_sided(layout)
+    out = ROOT / "build" / "cases" / variant / "nmos_pair.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return drawn
+
+
+def simulate(variant):
+    result = subprocess.run(
+        ["signoff", "sim", CONFIG, "pair_rf", "--corner", "tt", "-D", f"variant={variant}"],
+        cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return parse_figures(result.stdout, "pair_rf", "tt")
+
+
+def hand_rg(drawn, gate, sides, itf):
+    """Resistance of the gate feed as the extraction sees it: vias, Metal3 risers, Metal1 buses, contacts.
+
+    The pin sits at the centre of the gate's terminal. sides = 2 feeds each finger from
+    both buses; sides = 1 from the top bus alone, which the far riser also reaches
+    through the bottom bus. Gate poly carries no resistance in the extraction.
+    """
+    info = drawn.info
+    risers = info["risers"][gate]
+    top_bus, bottom_bus = info["buses"][gate]
+    member = "A" if gate == "GA" else "B"
+    fingers = sum(1 for key in info["fingers"] if key == member)
+    pin = drawn.terminal(gate).box.center().y
+    width = risers[0].width()
+    metal3 = itf["Metal3"] / width
+    stack = itf["Via1"] + itf["Via2"]
+
+    def near(bus):
+        return stack + metal3 * abs(pin - bus.center().y)
+
+    loop = 2 * stack + metal3 * (top_bus.center().y - bottom_bus.center().y)
+    bus = itf["Metal1"] * top_bus.width() / top_bus.height()
+    if sides == 2:
+        feed = parallel(near(top_bus), near(bottom_bus)) + bus / 6
+    else:
+        feed = parallel(near(top_bus), near(bottom_bus) + loop) + bus / 3
+    return feed + itf["Cont"] / (sides * fingers)
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def poly_rg(drawn, gate, sides, itf):
+    """Distributed gate poly of the fingers, which neither the model nor the extraction holds."""
+    poly = drawn.info["polys"][1]
+    active = drawn.info["active"]
+    squares = active.height() / poly.width()
+    member = "A" if gate == "GA" else "B"
+    fingers = sum(1 for key in drawn.info["fingers"] if key == member)
+    return itf["GatPoly"] * squares / (12 if sides == 2 else 3) / fingers
+
+
+def expected(drawn, gate, sides, itf, figures):
+    """Re(Zg) by hand: the feed in series with the gate, whose own 5 ohm sits behind the wiring capacitance."""
+    cgg = figures["cgg_a_ff" if gate == "GA" else "cgg_b_ff"]
+    weight = (figures["cgg_model_ff"] / cgg) ** 2
+    return hand_rg(drawn, gate, sides, itf) + figures["rg_model_ohm"] * weight
+
+
+@pytest.fixture(scope="module")
+def runs():
+    itf = read_itf(ITF)
+    found = {}
+    for variant in ("double", "single"):
+        drawn = draw(variant)
+        found[variant] = (drawn, simulate(variant))
+    return itf, found
+
+
+@pytest.mark.parametrize("variant, sides", [("double", 2), ("single", 1)])
+@pytest.mark.parametrize("gate, figure", [("GA", "rg_a_ohm"), ("GB", "rg_b_ohm")])
+def test_rg_against_hand_calculation(runs, variant, sides, gate, figure):
+    itf, found = runs
+    drawn, figures = found[variant]
+    hand = expected(drawn, gate, sides, itf, figures)
+    assert figures[figure] == pytest.approx(hand, rel=0.10), (figures[figure], hand)
+
+
+@pytest.mark.parametrize("figure", ["rg_a_ohm", "rg_b_ohm"])
+def test_single_sided_reads_higher(runs, figure):
+    itf, found = runs
+    double_drawn, double = found["double"]
+    single_drawn, single = found["single"]
+    gate = "GA" if figure == "rg_a_ohm" else "GB"
+    step = expected(single_drawn, gate, 1, itf, single) - expected(double_drawn, gate, 2, itf, double)
+    assert step > 3
+    assert single[figure] - double[figure] > step / 2
+
+
+def test_poly_left_out_is_small_for_double_contacts(runs):
+    itf, found = runs
+    drawn, _ = found["double"]
+    assert poly_rg(drawn, "GA", 2, itf) == pytest.approx(7.0 * (2.0 / 0.13) / 12 / 10, rel=0.01)
+    assert poly_rg(drawn, "GA", 1, itf) == pytest.approx(4 * poly_rg(drawn, "GA", 2, itf))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no figures of pair_rf at tt"),
+    ("pair_rf tt: rg_a_ohm=13.4, rg_b_ohm=x", "cannot read figure"),
+    ("pair_rf tt: rg_a_ohm=13.4", "printed no rg_b_ohm"),
+    ("pair_rf ss_hot_low: rg_a_ohm=13.4", "no figures of pair_rf at tt"),
+])
+def test_figures_missing_or_garbled(text, message):
+    with pytest.raises(ValueError, match=message):
+        parse_figures(text, "pair_rf", "tt")
+
+
+def test_itf_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_itf(tmp_path / "none.itf")
+
+
+def test_itf_without_via(tmp_path):
+    garbled = tmp_path / "garbled.itf"
+    garbled.write_text("CONDUCTOR Metal1 {THICKNESS=0.42 RPSQ=0.110 }\n")
+    with pytest.raises(ValueError, match="no resistance for GatPoly"):
+        read_itf(garbled)
