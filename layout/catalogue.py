@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from slatik.layout.device import device  # noqa: E402
 from slatik.layout.geometry import DBU, Canvas  # noqa: E402
 from slatik.layout.kit import load  # noqa: E402
+from slatik.layout.mirror import mirror  # noqa: E402
 from slatik.layout.pair import pair  # noqa: E402
 from slatik.layout.ring import enclose, guard_ring  # noqa: E402
 from slatik.netlist import read_subcircuit  # noqa: E402
@@ -47,6 +48,27 @@ def build_pair(layout, cell, kind):
     return drawn, schematic.ports
 
 
+def build_mirror(layout, cell, kind, unit=2):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    reference = schematic.instance("XMR")
+    output = schematic.instance("XMO")
+    width, length, ref_fingers = finger_size(reference)
+    out_width, out_length, out_fingers = finger_size(output)
+    if (width, length) != (out_width, out_length):
+        raise SystemExit(f"{cell}: the fingers of XMR and XMO differ in size")
+    if ref_fingers % unit or out_fingers % ref_fingers:
+        raise SystemExit(f"{cell}: {ref_fingers} and {out_fingers} fingers give no whole ratio in units of {unit}")
+    drain, gate, source, bulk = reference.nodes
+    out_drain, out_gate, out_source, out_bulk = output.nodes
+    if drain != gate or (out_gate, out_source, out_bulk) != (gate, source, bulk):
+        raise SystemExit(f"{cell}: XMR must be diode-connected and share gate, source and bulk with XMO")
+    dummies = any(instance.name.upper().startswith("XD") for instance in schematic.instances)
+    drawn = mirror(layout, kind, width, length, unit=unit, ratio=out_fingers // ref_fingers,
+                   ref_units=ref_fingers // unit, dummies=dummies, name=cell,
+                   nets=(gate, out_drain, source, bulk))
+    return drawn, schematic.ports
+
+
 def build_ring(layout, cell, kind):
     schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
     opening = db.Box(0, 0, 10000, 6000)
@@ -59,6 +81,8 @@ CELLS = {
     "pmos_device": lambda layout: build_device(layout, "pmos_device", "pmos"),
     "nmos_pair": lambda layout: build_pair(layout, "nmos_pair", "nmos"),
     "pmos_pair": lambda layout: build_pair(layout, "pmos_pair", "pmos"),
+    "nmos_mirror": lambda layout: build_mirror(layout, "nmos_mirror", "nmos"),
+    "pmos_mirror": lambda layout: build_mirror(layout, "pmos_mirror", "pmos"),
     "ptap_ring": lambda layout: build_ring(layout, "ptap_ring", "ptap"),
     "ntap_ring": lambda layout: build_ring(layout, "ntap_ring", "ntap"),
 }

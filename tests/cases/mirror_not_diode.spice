@@ -1,0 +1,5 @@
+* reference drain on its own net, not on the gate
+.subckt nmos_mirror IN OUT S VSS
+XMR REF IN S VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMO OUT IN S VSS sg13_lv_nmos w=16u l=0.5u ng=8
+.ends
