@@ -54,10 +54,32 @@ A's gate has its near bus (level 0) at the top and its far bus (level 1) at the 
 
 With one finger a unit the strips alternate DA, S, DB, S and the two outer strips belong to A. A's drain then holds one strip more than B's (6 against 5 for ten fingers a half), and both dummies sit on DA. A unit of an even number of fingers puts sources on the outer strips, and the drains hold equal strips. The catalogue pair keeps ten fingers a half, as the specification asks, so it uses one-finger units.
 
+mirror
+------
+
+``mirror(layout, kind='nmos', width=2.0, length=0.5, unit=2, ratio=4, ref_units=1, dummies=True, name=None, kit='ihp-sg13g2', nets=('IN', 'OUT', 'S', 'B'), ring=True)``
+
+A current mirror of ratio 1:``ratio`` in one row of units of ``unit`` fingers of ``width`` um. The reference device holds ``ref_units`` units and sits in the centre of the row. The output device holds ``ratio * ref_units`` units, split equally on both sides, so the row is symmetric about its centre and the centroids of both devices lie on the centre line. Dummies at both ends are tied to the bulk net as in the device.
+
+Both devices share one gate net, IN, contacted on level 0 at both finger ends. Its risers stand over the outermost output fingers. The three Metal2 tracks are, from the bottom, OUT, S and IN, so the source lies in the middle. The reference is diode-connected by a Metal3 bar over the IN track from riser to riser, which also runs in parallel with that track. The bar is joined to the track by an array of Via2 that fills it: as many rows as the track height holds and columns from riser to riser, both at 0.41 um pitch. An array of more than three rows and columns has its columns at 0.48 um, as the Via2 array space rule asks.
+
+A unit of an even number of fingers puts sources on both outer strips of every unit. Each unit then holds ``unit / 2`` drain strips, and the dummies sit on S. An odd unit would put a reference drain and an output drain on one shared strip and is refused, as is an odd output unit count, which cannot be split equally. The error names counts that would be drawn. Ratios are whole numbers only.
+
+With ``ring`` true the row is placed in its guard ring by ``enclose``, a ptap ring for nmos and an ntap ring in NWell for pmos.
+
+====== ======== ============================================
+Net    Layer    Terminal
+====== ======== ============================================
+IN     Metal3   left gate riser, joined to the reference drain
+OUT    Metal2   output drain track (lower)
+S      Metal2   source track (middle)
+B      Metal1   the ring's lower side, or without a ring the dummies' outer strips
+====== ======== ============================================
+
 Catalogue
 ---------
 
-``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair; instances named ``XD*`` are dummies) and labels every port on metal in the top cell.
+``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair, ``XMR`` for a mirror's reference and ``XMO`` for its output; instances named ``XD*`` are dummies) and labels every port on metal in the top cell. A mirror cell is drawn in units of 2 fingers, so its reference of 2 fingers of 2 um is one unit and its output of 8 fingers four units.
 
 =========== ============================================== ====================
 Cell        Contents                                       Ports
@@ -66,8 +88,10 @@ nmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ptap   D G S VSS
 pmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ntap   D G S VDD
 nmos_pair   two halves of 10 fingers of 2 um, ptap         DA DB GA GB S VSS
 pmos_pair   two halves of 10 fingers of 2 um, ntap         DA DB GA GB S VDD
+nmos_mirror reference 4 um, output 16 um, L 0.5 um, ptap   IN OUT S VSS
+pmos_mirror reference 4 um, output 16 um, L 0.5 um, ntap   IN OUT S VDD
 ptap_ring   ring around a 10 x 6 um opening                VSS
 ntap_ring   ring in NWell around a 10 x 6 um opening       VDD
 =========== ============================================== ====================
 
-``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror, the resistor array and the MIM capacitor are not drawn yet and are listed there too.
+``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The resistor array and the MIM capacitor are not drawn yet and are listed there too.

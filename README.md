@@ -9,6 +9,7 @@ This release holds the core of the primitive library and its catalogue:
 | device | `slatik.layout.device.device` | one MOSFET of nf fingers from the kit's nmos or pmos PCell, gate contacted at both finger ends and joined by Metal1 buses and Metal3 risers, source and drain strapped on Metal2, optional dummy fingers tied to the bulk net |
 | guard ring | `slatik.layout.ring.guard_ring` | a closed ptap ring (p+ in the substrate) or ntap ring (n+ in NWell), Metal1 over the whole ring, contacts on every side, sized to enclose a given box |
 | pair | `slatik.layout.pair.pair` | two devices A and B interdigitated ABBA, dummies at both ends, gate buses brought out on the same side at equal length, a source strap symmetric about the centre line, inside its ring |
+| mirror | `slatik.layout.mirror.mirror` | a diode-connected reference and a whole-number ratio of output units in one row, the reference in the centre, dummies at both ends, inside its ring |
 
 Every primitive takes a `klayout.db.Layout` and its parameters in um, creates one cell and returns it with named terminals (a box and a layer for each net). Rule values are read at run time from the kit's `sg13g2_tech.json` and layer numbers from its `sg13g2.lyp`. The primitives, their parameters and the catalogue are described in doc/primitives.rst.
 
