@@ -62,6 +62,34 @@ def parse_figures(text, bench, corner):
     return figures
 
 
+def wiring_capacitance(netlist, nets):
+    """Extracted capacitance from each of the nets' pieces to every other net, in fF."""
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no extracted netlist {netlist}")
+    totals = {net: 0.0 for net in nets}
+    read = 0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise ValueError(f"cannot read capacitor line {line!r}")
+        first, second = (word.split("__")[0] for word in words[1:3])
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ValueError(f"cannot read capacitor line {line!r}") from None
+        read += 1
+        if first == second:
+            continue
+        for own in (first, second):
+            if own in totals:
+                totals[own] += value * 1e15
+    if not read:
+        raise ValueError(f"{netlist} holds no capacitor")
+    return totals
+
+
 def draw(variant):
     layout = db.Layout()
     layout.dbu = DBU
@@ -83,7 +111,12 @@ def simulate(variant):
         ["signoff", "sim", CONFIG, "pair_rf", "--corner", "tt", "-D", f"variant={variant}"],
         cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return parse_figures(result.stdout, "pair_rf", "tt")
+    figures = parse_figures(result.stdout, "pair_rf", "tt")
+    # the run folder is emptied by the next run, so the netlist it simulated is kept
+    netlist = ROOT / "build" / "signoff" / "pair_rf.sim.pair_rf" / "spec" / "pair_rf" / "tt" / "cells.spice"
+    kept = ROOT / "build" / "cases" / variant / "simulated.spice"
+    kept.write_text(netlist.read_text())
+    return figures
 
 
 def hand_rg(drawn, gate, sides, itf):
@@ -171,6 +204,28 @@ def test_poly_left_out_is_small_for_double_contacts(runs):
     drawn, _ = found["double"]
     assert poly_rg(drawn, "GA", 2, itf) == pytest.approx(7.0 * (2.0 / 0.13) / 12 / 10, rel=0.01)
     assert poly_rg(drawn, "GA", 1, itf) == pytest.approx(4 * poly_rg(drawn, "GA", 2, itf))
+
+
+@pytest.mark.parametrize("variant", ["double", "single"])
+def test_cgg_against_extracted_capacitors(runs, variant):
+    _, found = runs
+    _, figures = found[variant]
+    wiring = wiring_capacitance(ROOT / "build" / "cases" / variant / "simulated.spice", ("GA", "GB"))
+    for gate, figure in (("GA", "cgg_a_ff"), ("GB", "cgg_b_ff")):
+        assert figures[figure] == pytest.approx(figures["cgg_model_ff"] + wiring[gate], rel=0.03)
+    assert figures["cgg_a_ff"] - figures["cgg_b_ff"] == pytest.approx(wiring["GA"] - wiring["GB"], rel=0.25)
+
+
+def test_wiring_capacitance_garbled(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text("C1 GA__1 VSS one\n")
+    with pytest.raises(ValueError, match="cannot read capacitor"):
+        wiring_capacitance(netlist, ("GA",))
+    netlist.write_text("R1 GA GA__1 12.0\n")
+    with pytest.raises(ValueError, match="holds no capacitor"):
+        wiring_capacitance(netlist, ("GA",))
+    with pytest.raises(FileNotFoundError):
+        wiring_capacitance(tmp_path / "none.spice", ("GA",))
 
 
 @pytest.mark.parametrize("text, message", [
