@@ -7,7 +7,7 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair ptap_ring ntap_ring
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest clean review
+.PHONY: all layout netlist signoff test pytest rings clean review
 
 all: layout netlist signoff
 
@@ -30,7 +30,13 @@ signoff: layout
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-test: pytest signoff
+# every cell is checked before the target fails, so one run names every fault
+rings: layout | $(PYTHON)
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m slatik.check.guard_ring build/gds/$$cell.gds $$cell --schematic cells/$$cell.spice || status=1; \
+	done; exit $$status
+
+test: pytest rings signoff
 
 clean:
 	rm -rf build
