@@ -71,3 +71,50 @@ ntap_ring   ring in NWell around a 10 x 6 um opening       VDD
 =========== ============================================== ====================
 
 ``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror, the resistor array and the MIM capacitor are not drawn yet and are listed there too.
+
+Guard-ring check
+----------------
+
+``slatik/check/guard_ring.py`` reads a cell from its GDS file and requires every MOS device in it to sit in a closed guard ring of its own type. The shapes are read through the whole hierarchy of the cell, as if it were flattened, on the kit layers Activ, GatPoly, NWell, pSD, Cont and Metal1, whose numbers come from the kit. The kit's PCell library is unregistered while the file is read and judged, because klayout would otherwise rebuild every SG13_dev cell from the library and the check would see the library's geometry instead of the file's.
+
+A device is a merged Activ polygon that holds at least one gate, a gate being GatPoly over Activ. A device whose gates lie outside NWell is an nmos and needs a ptap ring, and one whose gates lie in NWell is a pmos and needs an ntap ring. The source and drain of an nmos must be free of pSD and those of a pmos covered by it. Every Activ polygon without a gate is a candidate ring. A ring encloses a device when all of the following hold:
+
+- its Activ is one polygon with a hole that holds all of the device's gates,
+- a ptap ring's Activ lies wholly under pSD and clear of NWell, and an ntap ring's wholly in NWell and clear of pSD,
+- the Metal1 over the ring's Activ also forms a loop whose hole holds the gates,
+- each of the four sides carries at least one contact inside both loops (the sides are the bands between the bounding boxes of the ring and of its hole, the corners counted with the top and bottom),
+- for a pmos, the gates and the ntap ring lie in one merged NWell.
+
+A device passes if any ring around it passes. Otherwise the check names the device and gives the faults of the innermost ring that was tried, by the area of its bounding box. An Activ polygon that does not close but whose bounding box holds the gates is tried as an open ring.
+
+============================ ========================================================================
+Reason                       Meaning
+============================ ========================================================================
+no ring                      no candidate ring lies around the device
+ring open                    the ring's Activ or its Metal1 does not close, or a side has no contact
+wrong type                   a ptap ring around a pmos, an ntap ring around an nmos, or Activ that
+                             is neither
+well not joined              the ntap ring's NWell is not the merged NWell of the pmos
+wrong diffusion              an nmos with pSD on its source or drain, or a pmos without it
+gate straddles the NWell     a device whose gates lie partly in NWell
+============================ ========================================================================
+
+The check is run as::
+
+    python -m slatik.check.guard_ring build/gds/CELL.gds CELL --schematic cells/CELL.spice
+
+and exits with 0 when the cell passes and 1 when it fails. Each failing device gets one line with its kind, the centre and size of its Activ in um, its gate count and the cell path down to the PCell that draws its gates. One summary line follows with the number of devices found and enclosed, or states that neither layout nor schematic holds a MOS device.
+
+With ``--schematic`` the instances of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` in the cell's subcircuit are counted, through any subcircuit that the same file defines. The cell fails when the schematic holds a kind that the layout lacks, or the layout a kind that the schematic lacks, so that a layer read wrong cannot pass as a cell without devices. The counts themselves are not compared, because the schematic lists each dummy finger as an instance of its own. A missing or unreadable GDS file, a missing cell, a shape on a layer that the kit does not define, a kit layer that the check cannot find, an unknown kit (``--kit``) and a missing or unreadable schematic fail the cell with the reason, as does a crash of the check.
+
+``make rings`` runs the check on every cell of ``$(CELLS)`` and fails if any cell fails, after all have been checked. It is part of ``make test``. The cases in ``tests/cases/guard_ring/`` draw good and faulty variants from the primitives, and ``tests/test_guard_ring_check.py`` runs them.
+
+The check does not cover the following:
+
+- spacing, width, enclosure and contact pitch of the ring and the well, which belong to signoff's DRC,
+- the net of the ring and whether it reaches VSS or VDD, which belong to LVS,
+- devices other than MOS, which need no ring here,
+- thick-oxide devices, which are taken as nmos or pmos like the others,
+- butted taps, because tap Activ touching a device's Activ becomes part of that device,
+- a ring cut into two or more pieces, which is reported as no ring rather than as an open ring,
+- the number of MOS instances in the schematic against the number of devices in the layout.

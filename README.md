@@ -17,7 +17,7 @@ Every primitive takes a `klayout.db.Layout` and its parameters in um, creates on
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python packages are installed into `build/venv` from requirements.txt.
 
     make          # builds every layout and netlist and runs the sign-off
-    make test     # runs pytest and every signoff run that CI runs
+    make test     # runs pytest, the guard-ring check and every signoff run that CI runs
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI.
 
@@ -31,6 +31,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 |---|---|
 | slatik/layout/ | primitives and the finger-row builder they share |
 | slatik/netlist.py | reader for the subcircuits in cells/ |
+| slatik/check/ | the guard-ring check of the layout (`make rings`) |
 | cells/ | hand-written schematics, one subcircuit a cell, and the source of the catalogue's device sizes |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
