@@ -3,7 +3,7 @@ export PDK_ROOT
 
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
-CELLS := nmos_device pmos_device nmos_pair pmos_pair ptap_ring ntap_ring
+CELLS := nmos_device pmos_device nmos_pair pmos_pair ptap_ring ntap_ring rppd_ladder mim_cap
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 

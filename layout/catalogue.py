@@ -6,10 +6,12 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from slatik.layout.capacitor import capacitor  # noqa: E402
 from slatik.layout.device import device  # noqa: E402
 from slatik.layout.geometry import DBU, Canvas  # noqa: E402
 from slatik.layout.kit import load  # noqa: E402
 from slatik.layout.pair import pair  # noqa: E402
+from slatik.layout.resistor import resistor_array  # noqa: E402
 from slatik.layout.ring import enclose, guard_ring  # noqa: E402
 from slatik.netlist import read_subcircuit  # noqa: E402
 
@@ -54,6 +56,40 @@ def build_ring(layout, cell, kind):
     return drawn, schematic.ports
 
 
+def equal_units(cell, instances, keys=("w", "l")):
+    sizes = {tuple(instance.length_um(key) for key in keys) for instance in instances}
+    if len(sizes) != 1:
+        raise SystemExit(f"{cell}: the units differ in size or there are none")
+    return sizes.pop()
+
+
+def build_ladder(layout, cell):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    units = [instance for instance in schematic.instances if instance.name.upper().startswith("XR")]
+    dummies = [instance for instance in schematic.instances if instance.name.upper().startswith("XD")]
+    width, length = equal_units(cell, units)
+    taps = [units[0].nodes[0]] + [instance.nodes[1] for instance in units]
+    for before, after in zip(units, units[1:]):
+        if before.nodes[1] != after.nodes[0]:
+            raise SystemExit(f"{cell}: {before.name} and {after.name} do not share a tap")
+    bulk = units[0].nodes[2]
+    drawn = resistor_array(layout, width, length, len(units), join="ladder", dummies=bool(dummies),
+                           name=cell, nets=taps, bulk=bulk)
+    return drawn, schematic.ports
+
+
+def build_mim(layout, cell):
+    schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
+    units = [instance for instance in schematic.instances if instance.name.upper().startswith("XC")]
+    width, length = equal_units(cell, units)
+    top, bottom = units[0].nodes[:2]
+    if any(instance.nodes[:2] != [top, bottom] for instance in units):
+        raise SystemExit(f"{cell}: the units are not all in parallel, top plate first")
+    drawn = capacitor(layout, width=width, length=length, units=len(units), name=cell,
+                      nets=(top, bottom))
+    return drawn, schematic.ports
+
+
 CELLS = {
     "nmos_device": lambda layout: build_device(layout, "nmos_device", "nmos"),
     "pmos_device": lambda layout: build_device(layout, "pmos_device", "pmos"),
@@ -61,6 +97,8 @@ CELLS = {
     "pmos_pair": lambda layout: build_pair(layout, "pmos_pair", "pmos"),
     "ptap_ring": lambda layout: build_ring(layout, "ptap_ring", "ptap"),
     "ntap_ring": lambda layout: build_ring(layout, "ntap_ring", "ntap"),
+    "rppd_ladder": lambda layout: build_ladder(layout, "rppd_ladder"),
+    "mim_cap": lambda layout: build_mim(layout, "mim_cap"),
 }
 
 
