@@ -54,10 +54,62 @@ A's gate has its near bus (level 0) at the top and its far bus (level 1) at the 
 
 With one finger a unit the strips alternate DA, S, DB, S and the two outer strips belong to A. A's drain then holds one strip more than B's (6 against 5 for ten fingers a half), and both dummies sit on DA. A unit of an even number of fingers puts sources on the outer strips, and the drains hold equal strips. The catalogue pair keeps ten fingers a half, as the specification asks, so it uses one-finger units.
 
+resistor array
+--------------
+
+``resistor_array(layout, width=1.0, length=7.5, units=8, join='series', dummies=True, name=None, kit='ihp-sg13g2', nets=None, bulk='VSS', ring=True, margin=0.5, exit_length=0.5)``
+
+A row of ``units`` rppd units of ``width`` x ``length`` um, each an instance of one straight rppd PCell, standing upright with a Metal1 contact head at each end. The units are placed at a pitch of their width plus 0.82 um, the least space at which the salicide blocks (``Sal_b``) and pSD implants (``pSD_b``) of neighbours stay apart.
+
+``join`` chooses the straps:
+
+* ``series`` joins neighbouring units on Metal1, alternately at the top and the bottom, so the first and second units meet at the top and the second and third at the bottom. The two free ends are the terminals A and B.
+* ``ladder`` draws the same straps and brings out every tap. T0 is the bottom of the first unit, Tk the strap between units k and k + 1, and TN the free end of the last unit, so taps of odd number lie at the top and the others at the bottom. This is the reference ladder of the flash ADC.
+* ``parallel`` joins all bottom heads with one Metal1 bar (A) and all top heads with another (B).
+
+Every terminal carries a row of Via1 over its head, strap or bar, and a Metal2 riser that covers the via row runs from it out of the ring by ``exit_length``, upwards from a top tap and downwards from a bottom one.
+
+A dummy unit sits at each end. Both of its heads are joined on Metal1 to the bulk net, so neither dummy floats and each appears in the netlist as an rppd shorted to the bulk.
+
+The row sits in a ptap ring (``ring=True``), ``margin`` um clear of the units' implants, which keeps the ring's pSD one pSD space from theirs. The kit's rppd has a bulk terminal, the substrate under its body, and the ring ties that substrate to the bulk net, which also holds the dummies and is a pin. Every unit of the extracted netlist then has the bulk pin as its bulk node, and the substrate under the ladder has a defined potential next to the comparators. Note that signoff's LVS compares an rppd by its two ends only, so it would pass an array whose substrate is not tied. Without a ring, the dummies' heads are joined by Metal1 bars beside them and one bar under the row, and the substrate must be tied by the block around the array.
+
+====================== ======== ==================================================
+Net                    Layer    Terminal
+====================== ======== ==================================================
+T0 ... TN (ladder)     Metal2   riser of each tap
+A, B (series)          Metal2   risers of the first unit's bottom and the last unit's free end
+A, B (parallel)        Metal2   risers of the bottom bar and the top bar
+VSS (``bulk``)         Metal1   the ring's lower side, or the bar under the row
+====================== ======== ==================================================
+
+A width or length below the kit's ``rppd_minW`` or ``rppd_minL`` (0.5 um) or off the grid, fewer than one unit, a ``join`` other than the three above, ``nets`` of the wrong number (two, or ``units`` + 1 for a ladder) or with a repeated name, and a bulk net that is also a terminal are refused.
+
+capacitor
+---------
+
+``capacitor(layout, capacitance=None, width=None, length=None, units=None, name=None, kit='ihp-sg13g2', nets=('TOP', 'BOTTOM'), exit_length=2.0)``
+
+A MIM capacitor of one or more equal units, each an instance of one cmim PCell, all in parallel. No MOM capacitor is drawn. The size is given either as ``capacitance`` in pF or as the ``width`` and ``length`` of one unit in um, with ``units`` instances (one by default).
+
+From a capacitance, the MIM area is taken at the kit's ``cmim_caspec`` (1.5 fF/um2) and split into the fewest equal square units that each stay within the largest single MIM, with sides on the 5 nm grid. The largest single MIM is the lesser of the PCell's ``cmim_maxC`` (8 pF, 5333 um2) and rule MIM.g (5625 um2). The sizing uses area alone, and the model's perimeter term (40 aF/um) adds 0.2% to a 54 um unit.
+
+The units are placed in a near-square array, filled row by row from the bottom, 1.2 um apart, so that the Metal5 bottom plates, which enclose each MIM by 0.6 um (``Mim_c``), abut. TopMetal1 covers all top plates and the gaps between neighbouring units, and Metal5 all bottom plates. The top plate leaves upwards on a TopMetal1 tab as wide as the top row, and the bottom plate downwards on a Metal5 tab as wide as the bottom row. Both tabs reach ``exit_length`` um beyond the bottom plate, so neither terminal lies over a MIM. Note that the TopMetal1 over the gaps and over the bottom plate's rim adds some capacitance between the plates (15.7 fF in the catalogue cell after ``signoff extract``).
+
+====== =========== ==================================================
+Net    Layer       Terminal
+====== =========== ==================================================
+TOP    TopMetal1   tab above the array (the top plate, first in the netlist)
+BOTTOM Metal5      tab below the array (the bottom plate)
+====== =========== ==================================================
+
+The kit's cmim PCell makes its TopMetal1 plate only as wide as its columns of TopVia1, so a side under 2.4 um gets a plate of 1.26 um, below the TopMetal1 minimum width (``TM1_a``, 1.64 um). Such a unit is refused, and the least capacitor is therefore 8.6 fF.
+
+A side below the kit's ``cmim_minLW`` (1.14 um) or above ``cmim_maxLW``, a side off the grid, a unit area below 1.3 um2 (MIM.f) or above the largest single MIM, a plate narrower than ``TM1_a``, a capacitance that is not positive, fewer units than the capacitance needs, a capacitance given together with a size, an ``exit_length`` below ``TM1_a`` and one net on both plates are refused.
+
 Catalogue
 ---------
 
-``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair; instances named ``XD*`` are dummies) and labels every port on metal in the top cell.
+``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair, ``XR*`` for the ladder's units in order from T0 and ``XC*`` for the capacitor's units; instances named ``XD*`` are dummies) and labels every port on metal in the top cell.
 
 =========== ============================================== ====================
 Cell        Contents                                       Ports
@@ -68,6 +120,10 @@ nmos_pair   two halves of 10 fingers of 2 um, ptap         DA DB GA GB S VSS
 pmos_pair   two halves of 10 fingers of 2 um, ntap         DA DB GA GB S VDD
 ptap_ring   ring around a 10 x 6 um opening                VSS
 ntap_ring   ring in NWell around a 10 x 6 um opening       VDD
+rppd_ladder 8 rppd units of 1 x 7.5 um in series, ptap     T0 ... T8 VSS
+mim_cap     8.8 pF in 2 cmim units of 54.16 x 54.16 um     TOP BOTTOM
 =========== ============================================== ====================
 
-``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror, the resistor array and the MIM capacitor are not drawn yet and are listed there too.
+``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror is not drawn yet and is listed there too.
+
+The ladder and the capacitor are extracted with ``parasitics = "c"``, because Magic's resistance extraction can fail on a cell without MOS. In ``signoff extract signoff/primitives.toml rppd_ladder mim_cap`` every ladder unit reads w = 1 um and l = 7.5 um, as in the schematic, and an ngspice operating point of that netlist at the typical corner gives 1997 ohm a unit and taps 150 mV apart with 1.2 V across the ladder (75 uA). Both MIM units read 54.16 x 54.16 um. An ngspice AC run of the extracted capacitor gives 8.83 pF between the plates (8.82 pF from the two units and 15.7 fF of wiring), with 54.6 fF from the bottom plate and 12.8 fF from the top plate to the substrate.
