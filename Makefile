@@ -3,11 +3,7 @@ export PDK_ROOT
 
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
-<<<<<<< HEAD
 CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror ptap_ring ntap_ring rppd_ladder mim_cap
-=======
-CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror ptap_ring ntap_ring rppd_ladder mim_cap
->>>>>>> passives
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
