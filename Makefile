@@ -7,7 +7,7 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings clean review
+.PHONY: all layout netlist signoff test pytest rings pictures clean review
 
 all: layout netlist signoff
 
@@ -37,6 +37,10 @@ rings: layout | $(PYTHON)
 	done; exit $$status
 
 test: pytest rings signoff
+
+# pictures of the catalogue for doc/primitives.rst, committed with their generator
+pictures: layout | $(PYTHON)
+	$(PYTHON) layout/render.py $(CELLS)
 
 clean:
 	rm -rf build

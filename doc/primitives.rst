@@ -67,7 +67,7 @@ A unit of an even number of fingers puts sources on both outer strips of every u
 
 With ``ring`` true the row is placed in its guard ring by ``enclose``, a ptap ring for nmos and an ntap ring in NWell for pmos.
 
-====== ======== =====================================
+====== ======== ============================================
 Net    Layer    Terminal
 ====== ======== ============================================
 IN     Metal3   left gate riser, joined to the reference drain
@@ -75,7 +75,7 @@ OUT    Metal2   output drain track (lower)
 S      Metal2   source track (middle)
 B      Metal1   the ring's lower side, or without a ring the dummies' outer strips
 ====== ======== ============================================
-=======
+
 resistor array
 --------------
 
@@ -133,22 +133,132 @@ Catalogue
 
 ``layout/catalogue.py`` builds each catalogue cell into ``build/gds/CELL.gds``. It reads the device sizes and nets from the hand-written schematic ``cells/CELL.spice`` (instance ``XM1`` for a device, ``XMA`` and ``XMB`` for a pair, ``XMR`` for a mirror's reference and ``XMO`` for its output, ``XR*`` for the ladder's units in order from T0 and ``XC*`` for the capacitor's units; instances named ``XD*`` are dummies) and labels every port on metal in the top cell. A mirror cell is drawn in units of 2 fingers, so its reference of 2 fingers of 2 um is one unit and its output of 8 fingers four units.
 
-=========== ============================================== ====================
-Cell        Contents                                       Ports
-=========== ============================================== ====================
-nmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ptap   D G S VSS
-pmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ntap   D G S VDD
-nmos_pair   two halves of 10 fingers of 2 um, ptap         DA DB GA GB S VSS
-pmos_pair   two halves of 10 fingers of 2 um, ntap         DA DB GA GB S VDD
-nmos_mirror reference 4 um, output 16 um, L 0.5 um, ptap   IN OUT S VSS
-pmos_mirror reference 4 um, output 16 um, L 0.5 um, ntap   IN OUT S VDD
-ptap_ring   ring around a 10 x 6 um opening                VSS
-ntap_ring   ring in NWell around a 10 x 6 um opening       VDD
-rppd_ladder 8 rppd units of 1 x 7.5 um in series, ptap     T0 ... T8 VSS
-mim_cap     8.8 pF in 2 cmim units of 54.16 x 54.16 um     TOP BOTTOM
-=========== ============================================== ====================
+=========== ============================================== ==================== ==================
+Cell        Contents                                       Ports                Size (um)
+=========== ============================================== ==================== ==================
+nmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ptap   D G S VSS            8.08 x 4.62
+pmos_device 20 um in 10 fingers of 2 um, L 0.13 um, ntap   D G S VDD            9.12 x 5.04
+nmos_pair   two halves of 10 fingers of 2 um, ptap         DA DB GA GB S VSS    13.18 x 6.05
+pmos_pair   two halves of 10 fingers of 2 um, ntap         DA DB GA GB S VDD    14.22 x 6.26
+nmos_mirror reference 4 um, output 16 um, L 0.5 um, ptap   IN OUT S VSS         12.52 x 5.02
+pmos_mirror reference 4 um, output 16 um, L 0.5 um, ntap   IN OUT S VDD         13.56 x 5.44
+ptap_ring   ring around a 10 x 6 um opening                VSS                  11.06 x 7.06
+ntap_ring   ring in NWell around a 10 x 6 um opening       VDD                  11.48 x 7.48
+rppd_ladder 8 rppd units of 1 x 7.5 um in series, ptap     T0 ... T8 VSS        19.84 x 11.72
+mim_cap     8.8 pF in 2 cmim units of 54.16 x 54.16 um     TOP BOTTOM           110.72 x 59.36
+=========== ============================================== ==================== ==================
 
-``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label.
+The sizes are those that ``layout/catalogue.py`` prints. ``make pictures`` renders each cell from its GDS into ``doc/img/CELL.png`` with ``layout/render.py``, showing the diffusion, poly, implant, well, contact, via and metal layers and the pin labels.
+
+.. image:: img/nmos_device.png
+   :width: 45%
+.. image:: img/pmos_device.png
+   :width: 45%
+.. image:: img/nmos_pair.png
+   :width: 45%
+.. image:: img/pmos_pair.png
+   :width: 45%
+.. image:: img/nmos_mirror.png
+   :width: 45%
+.. image:: img/pmos_mirror.png
+   :width: 45%
+.. image:: img/ptap_ring.png
+   :width: 45%
+.. image:: img/ntap_ring.png
+   :width: 45%
+.. image:: img/rppd_ladder.png
+   :width: 45%
+.. image:: img/mim_cap.png
+   :width: 45%
+
+``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The ladder and the capacitor are extracted with ``parasitics = "c"``, because Magic's resistance extraction can fail on a cell without MOS. Every other cell is extracted with resistance.
+
+RF figures
+----------
+
+The benches ``benches/device_rf.sp`` and ``benches/pair_rf.sp`` measure the gate feed of nmos_device and nmos_pair on the extracted netlist. The gate is driven from a 0.6 V source with an AC amplitude of 1, the drains sit at 0.6 V, and source and bulk are grounded. In the pair bench each half is measured in its own instance while the other half's gate is held at 0.6 V. The real part of 1 / I(gate) at 2.4 GHz is the gate resistance, and the imaginary part of I(gate) at 100 MHz over 2 pi f is Cgg. A kit-model instance of one half's size (20 um in 10 fingers) sits beside the cell in the same bench, and the wiring share is the extracted Cgg over the model's, less one.
+
+The figures below were printed by ``signoff run signoff/primitives.toml`` at its three corners.
+
+====================== ============ ============ ============ ===========
+Figure                 tt           ss_hot_low   ff_cold_high Limit
+====================== ============ ============ ============ ===========
+pair_rf.rg_a_ohm       13.38        13.33        13.44        at most 8
+pair_rf.rg_b_ohm       13.37        13.32        13.43        at most 8
+pair_rf.cgg_a_ff       37.80        36.74        39.08
+pair_rf.cgg_b_ff       37.62        36.56        38.91
+pair_rf.cgg_mismatch   0.470 %      0.490 %      0.447 %      at most 1 %
+pair_rf.cgg_wiring     51.3 %       56.9 %       45.3 %       stretch, 25 %
+device_rf.rg_ohm       14.00        13.94        14.07        at most 8
+device_rf.cgg_ff       29.82        28.78        31.10
+device_rf.cgg_wiring   19.4 %       22.9 %       15.6 %       stretch, 25 %
+kit model, Re(Zg)      5.01         5.01         5.01
+kit model, Cgg (fF)    24.98        23.41        26.89
+====================== ============ ============ ============ ===========
+
+The gate resistance misses its row at every corner, the wiring share of the pair misses its stretch row, and both stand in signoff/pending or in the list of stretch figures below the table of ``signoff run``.
+
+The kit model's own 5.0 ohm is no gate poly resistance. With ``rfmode`` at its default of 0 the model's ``rshg`` and ``rgo`` are zero, and the study deck ``doc/review/model_gate.sp`` (run by ``make review``) shows that its real part scales as 1 / (W L) and does not change with the finger count: 5.01 ohm for 20 um in 10 or in 20 fingers, 2.50 ohm for 40 um or for L = 0.26 um, and 4.17 ohm for 24 um in 12 fingers. Magic's extraction gives gate poly no resistance either (its technology file holds none for poly), so the distributed resistance of the fingers is in neither. From the kit's 7.0 ohm per square (interconnect file ``sg13g2_typ.itf``) a 2 um finger of 0.13 um has 108 ohm, a twelfth of it with both ends contacted, so the 10 fingers of one half add 0.90 ohm that the figures above leave out. With one end contacted it would be a third, 3.59 ohm.
+
+The layout's share of the gate resistance follows by hand from the kit's interconnect values: 9 ohm for each Via1 and each Via2, 15 ohm for a poly contact, 0.110 ohm per square on Metal1 and 0.088 on Metal3. For half A of nmos_pair at tt:
+
+================================================= ==========
+Part                                              ohm
+================================================= ==========
+two riser stacks (Via1 and Via2, with 0.2 and     9.24
+0.8 ohm of Metal3 from the pin), in parallel
+two Metal1 buses of 33 squares, fed at one end,   0.61
+each a third, in parallel
+20 poly contacts, two a finger, in parallel       0.75
+feed                                              10.60
+model's 5.01 ohm behind the wiring capacitance,   2.19
+times (24.98 / 37.80)^2
+total                                             12.79
+extracted figure                                  13.38
+================================================= ==========
+
+The wiring capacitance lies mostly at the buses, beyond the riser stacks, so the stacks see the whole Cgg while the model's own real part is divided by the square of the capacitance ratio. The single Via1 and Via2 of the riser stacks carry 9.2 of the 10.6 ohm of feed.
+
+The case ``tests/cases/single_sided_pair.py`` draws the catalogue pair with its bottom gate heads and contacts removed, so each finger is fed from the top bus alone. ``tests/test_pair_rf.py`` runs pair_rf on both through ``signoff sim`` with ``tests/cases/pair_rf.toml`` and holds each figure within 10% of the hand calculation. At tt the single-sided pair reads 19.05 and 18.97 ohm against 18.73 and 18.78 ohm by hand, and the double-sided pair 13.38 and 13.37 ohm against 12.79 and 12.81 ohm, so the bench tells the two feeds apart by 5.7 ohm.
+
+The extracted wiring capacitance explains Cgg and its mismatch. Summed over the extracted netlist, the capacitors on GA come to 13.36 fF and those on GB to 13.18 fF, of which 7.64 fF lie between the two gates' interleaved buses and 3.66 and 3.34 fF go to VSS. The model's 24.98 fF plus these give 38.34 and 38.16 fF against the bench's 37.80 and 37.62 fF, and the difference of 0.18 fF between the halves is the bench's difference. GA carries more to VSS because its risers stand at the outer ends of the row, next to the ring, and its outer fingers lie next to the dummies. The test holds Cgg to the sum within 3% and the difference within 25%.
+
+Passive values
+--------------
+
+The benches ``benches/ladder_dc.sp`` and ``benches/mim_ac.sp`` measure the extracted ladder and capacitor. No row of the specification uses them, so ``signoff run`` does not run them, and ``signoff sim signoff/primitives.toml ladder_dc`` and ``mim_ac`` print the figures below. ``tests/test_passive_values.py`` runs both at the three corners and holds them to the kit's corner values by hand: the rppd sheet resistance times l / w within 5%, and the MIM area capacitance times the plate area within 2%.
+
+==================================== ============ ============ ============ ==============================
+Figure                               tt           ss_hot_low   ff_cold_high Hand calculation
+==================================== ============ ============ ============ ==============================
+ladder_dc.r_unit_ohm                 1996.9       2209.5       1792.0       260, 286 and 234 ohm/sq times
+                                                                            7.5 squares: 1950, 2145, 1755
+ladder_dc.i_ladder_ua                75.1         64.5         87.9         VDD / (8 r_unit)
+mim_ac.c_top_pf                      8.846        9.728        7.964        2 x 54.16^2 um2 x 1.5, 1.65
+                                                                            and 1.35 fF/um2: 8.80, 9.68,
+                                                                            7.92
+mim_ac.c_bottom_pf                   8.888        9.770        8.006        the same
+==================================== ============ ============ ============ ==============================
+
+A unit reads 2.4% above its body alone, for the heads and contacts. The ladder's taps lie within 0.6 uV of the ideal division, because the extracted netlist has no mismatch. Each plate's figure holds the 15.7 fF of TopMetal1 over Metal5 between the plates, and its own share to the substrate, 12.8 fF for the top plate and 54.6 fF for the bottom plate, which lies nearer.
+
+Guard-ring check
+----------------
+
+``slatik/check/guard_ring.py`` reads a cell from its GDS file and requires every MOS device in it to sit in a closed guard ring of its own type. The shapes are read through the whole hierarchy of the cell, as if it were flattened, on the kit layers Activ, GatPoly, NWell, pSD, Cont and Metal1, whose numbers come from the kit. The kit's PCell library is unregistered while the file is read and judged, because klayout would otherwise rebuild every SG13_dev cell from the library and the check would see the library's geometry instead of the file's.
+
+A device is a merged Activ polygon that holds at least one gate, a gate being GatPoly over Activ. A device whose gates lie outside NWell is an nmos and needs a ptap ring, and one whose gates lie in NWell is a pmos and needs an ntap ring. The source and drain of an nmos must be free of pSD and those of a pmos covered by it. Every Activ polygon without a gate is a candidate ring. A ring encloses a device when all of the following hold:
+
+- its Activ is one polygon with a hole that holds all of the device's gates,
+- a ptap ring's Activ lies wholly under pSD and clear of NWell, and an ntap ring's wholly in NWell and clear of pSD,
+- the Metal1 over the ring's Activ also forms a loop whose hole holds the gates,
+- each of the four sides carries at least one contact inside both loops (the sides are the bands between the bounding boxes of the ring and of its hole, the corners counted with the top and bottom),
+- for a pmos, the gates and the ntap ring lie in one merged NWell.
+
+A device passes if any ring around it passes. Otherwise the check names the device and gives the faults of the innermost ring that was tried, by the area of its bounding box. An Activ polygon that does not close but whose bounding box holds the gates is tried as an open ring.
+
+============================ ========================================================================
+Reason                       Meaning
 ============================ ========================================================================
 no ring                      no candidate ring lies around the device
 ring open                    the ring's Activ or its Metal1 does not close, or a side has no contact
@@ -178,24 +288,3 @@ The check does not cover the following:
 - butted taps, because tap Activ touching a device's Activ becomes part of that device,
 - a ring cut into two or more pieces, which is reported as no ring rather than as an open ring,
 - the number of MOS instances in the schematic against the number of devices in the layout.
-=======
-``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on each cell. The ring cells hold no device, which signoff's LVS refuses, so their LVS rows are listed in signoff/pending and ``tests/test_ring.py`` checks instead that each ring is one closed piece of Activ and Metal1, carries contacts on every side, has the right implant or well and bears only its own label. The mirror is not drawn yet and is listed there too.
-
-The ladder and the capacitor are extracted with ``parasitics = "c"``, because Magic's resistance extraction can fail on a cell without MOS. In ``signoff extract signoff/primitives.toml rppd_ladder mim_cap`` every ladder unit reads w = 1 um and l = 7.5 um, as in the schematic, and an ngspice operating point of that netlist at the typical corner gives 1997 ohm a unit and taps 150 mV apart with 1.2 V across the ladder (75 uA). Both MIM units read 54.16 x 54.16 um. An ngspice AC run of the extracted capacitor gives 8.83 pF between the plates (8.82 pF from the two units and 15.7 fF of wiring), with 54.6 fF from the bottom plate and 12.8 fF from the top plate to the substrate.
-
-Guard-ring check
-----------------
-
-``slatik/check/guard_ring.py`` reads a cell from its GDS file and requires every MOS device in it to sit in a closed guard ring of its own type. The shapes are read through the whole hierarchy of the cell, as if it were flattened, on the kit layers Activ, GatPoly, NWell, pSD, Cont and Metal1, whose numbers come from the kit. The kit's PCell library is unregistered while the file is read and judged, because klayout would otherwise rebuild every SG13_dev cell from the library and the check would see the library's geometry instead of the file's.
-
-A device is a merged Activ polygon that holds at least one gate, a gate being GatPoly over Activ. A device whose gates lie outside NWell is an nmos and needs a ptap ring, and one whose gates lie in NWell is a pmos and needs an ntap ring. The source and drain of an nmos must be free of pSD and those of a pmos covered by it. Every Activ polygon without a gate is a candidate ring. A ring encloses a device when all of the following hold:
-
-- its Activ is one polygon with a hole that holds all of the device's gates,
-- a ptap ring's Activ lies wholly under pSD and clear of NWell, and an ntap ring's wholly in NWell and clear of pSD,
-- the Metal1 over the ring's Activ also forms a loop whose hole holds the gates,
-- each of the four sides carries at least one contact inside both loops (the sides are the bands between the bounding boxes of the ring and of its hole, the corners counted with the top and bottom),
-- for a pmos, the gates and the ntap ring lie in one merged NWell.
-
-A device passes if any ring around it passes. Otherwise the check names the device and gives the faults of the innermost ring that was tried, by the area of its bounding box. An Activ polygon that does not close but whose bounding box holds the gates is tried as an open ring.
-
-============================ =================================================================

@@ -1,26 +1,15 @@
 """pair_rf on the catalogue pair and on the single-sided case, against a hand calculation of the gate feed."""
-import importlib.util
 import os
 import re
-import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from slatik.layout.geometry import DBU
+from tests.figures import ROOT, draw_catalogue, load_module, new_layout, parse_figures, simulate
 
-ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/pair_rf.toml"
 ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
 FIGURES = ("rg_a_ohm", "rg_b_ohm", "rg_model_ohm", "cgg_a_ff", "cgg_b_ff", "cgg_model_ff")
-
-
-def load_module(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def read_itf(path):
@@ -40,26 +29,6 @@ def read_itf(path):
         if name not in values:
             raise ValueError(f"{path} gives no resistance for {name}")
     return values
-
-
-def parse_figures(text, bench, corner):
-    """Figures of one bench and corner from the line that signoff sim prints."""
-    match = re.search(rf"^{bench} {corner}: (.*)$", text, re.MULTILINE)
-    if not match:
-        raise ValueError(f"no figures of {bench} at {corner} in the output")
-    figures = {}
-    for item in match.group(1).split(", "):
-        name, sep, value = item.partition("=")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"cannot read figure {item!r}") from None
-        if not sep:
-            raise ValueError(f"cannot read figure {item!r}")
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"{bench} printed no {', '.join(missing)}")
-    return figures
 
 
 def wiring_capacitance(netlist, nets):
@@ -91,27 +60,18 @@ def wiring_capacitance(netlist, nets):
 
 
 def draw(variant):
-    layout = db.Layout()
-    layout.dbu = DBU
-    layout.technology_name = "sg13g2"
+    folder = ROOT / "build" / "cases" / variant
     if variant == "double":
-        catalogue = load_module(ROOT / "layout" / "catalogue.py")
-        drawn, ports = catalogue.CELLS["nmos_pair"](layout)
-        catalogue.label_pins(drawn, ports)
-    else:
-        drawn, _ = load_module(ROOT / "tests" / "cases" / "single_sided_pair.py").single_sided(layout)
-    out = ROOT / "build" / "cases" / variant / "nmos_pair.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+        return draw_catalogue("nmos_pair", folder)
+    layout = new_layout()
+    drawn, _ = load_module(ROOT / "tests" / "cases" / "single_sided_pair.py").single_sided(layout)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "nmos_pair.gds"))
     return drawn
 
 
-def simulate(variant):
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, "pair_rf", "--corner", "tt", "-D", f"variant={variant}"],
-        cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout, "pair_rf", "tt")
+def run(variant):
+    figures = simulate(CONFIG, "pair_rf", ["tt"], FIGURES, [f"variant={variant}"])["tt"]
     # the run folder is emptied by the next run, so the netlist it simulated is kept
     netlist = ROOT / "build" / "signoff" / "pair_rf.sim.pair_rf" / "spec" / "pair_rf" / "tt" / "cells.spice"
     kept = ROOT / "build" / "cases" / variant / "simulated.spice"
@@ -175,7 +135,7 @@ def runs():
     found = {}
     for variant in ("double", "single"):
         drawn = draw(variant)
-        found[variant] = (drawn, simulate(variant))
+        found[variant] = (drawn, run(variant))
     return itf, found
 
 
@@ -236,7 +196,7 @@ def test_wiring_capacitance_garbled(tmp_path):
 ])
 def test_figures_missing_or_garbled(text, message):
     with pytest.raises(ValueError, match=message):
-        parse_figures(text, "pair_rf", "tt")
+        parse_figures(text, "pair_rf", "tt", FIGURES)
 
 
 def test_itf_missing(tmp_path):

@@ -2,7 +2,7 @@
 
 slatik is a Python library of layout primitives for the low-voltage CMOS devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos), drawn with klayout.db around the kit's SG13_dev PCells, and the analog blocks built from them. The first block is an inductorless tunable LNA for 1.80 to 1.88 GHz and 2.40 to 2.48 GHz; the next release adds a 3-bit flash ADC for the receiver's RSSI detector.
 
-This release holds the core of the primitive library and its catalogue:
+This release holds the primitive library and its catalogue:
 
 | Primitive | Function | Contents |
 |---|---|---|
@@ -10,6 +10,8 @@ This release holds the core of the primitive library and its catalogue:
 | guard ring | `slatik.layout.ring.guard_ring` | a closed ptap ring (p+ in the substrate) or ntap ring (n+ in NWell), Metal1 over the whole ring, contacts on every side, sized to enclose a given box |
 | pair | `slatik.layout.pair.pair` | two devices A and B interdigitated ABBA, dummies at both ends, gate buses brought out on the same side at equal length, a source strap symmetric about the centre line, inside its ring |
 | mirror | `slatik.layout.mirror.mirror` | a diode-connected reference and a whole-number ratio of output units in one row, the reference in the centre, dummies at both ends, inside its ring |
+| resistor array | `slatik.layout.resistor.resistor_array` | rppd units of one size in a row with dummy units at both ends, joined in series, in parallel or as a ladder with every tap brought out, inside a ptap ring |
+| capacitor | `slatik.layout.capacitor.capacitor` | a MIM capacitor from the kit's cmim PCell, in equal units where one would exceed the kit's largest, its plates brought out on TopMetal1 and Metal5 |
 
 Every primitive takes a `klayout.db.Layout` and its parameters in um, creates one cell and returns it with named terminals (a box and a layer for each net). Rule values are read at run time from the kit's `sg13g2_tech.json` and layer numbers from its `sg13g2.lyp`. The primitives, their parameters and the catalogue are described in doc/primitives.rst.
 
@@ -35,6 +37,8 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/check/ | the guard-ring check of the layout (`make rings`) |
 | cells/ | hand-written schematics, one subcircuit a cell, and the source of the catalogue's device sizes |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
+| layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
+| benches/ | ngspice decks of the RF benches and of the passive cells' values |
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
 | tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
 | doc/ | the primitive manual, the design review and the LNA description |
