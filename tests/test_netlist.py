@@ -47,7 +47,7 @@ def test_missing_parameter():
         circuit.instance("XM1").length_um("nf")
 
 
-@pytest.mark.parametrize("cell", ["nmos_device", "pmos_device", "nmos_pair", "pmos_pair", "ptap_ring", "ntap_ring"])
+@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "cells").glob("*.spice")))
 def test_catalogue_schematics_read(cell):
     circuit = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
     assert circuit.ports
