@@ -3,6 +3,7 @@ import pytest
 
 from slatik.layout.capacitor import capacitor, mim_limits
 from slatik.layout.kit import KitError, ParameterError, load
+from tests.kits import SwappedKit
 from tests.nets import flat_regions, trace
 
 AREA_CAPACITANCE = 1.5  # fF/um2, the kit's typical figure
@@ -163,17 +164,6 @@ def test_catalogue_mim(catalogue, layout):
     assert ports == ["TOP", "BOTTOM"]
     assert drawn.info["units"] == 2
     assert drawn.info["capacitance_pf"] == pytest.approx(8.8, rel=5e-4)
-
-
-class SwappedKit:
-    """The kit's rules with some values replaced, read as the kit reads them."""
-
-    def __init__(self, **changes):
-        kit = load()
-        self.name = kit.name
-        self.rules = {**kit.rules, **changes}
-
-    rule = type(load()).rule
 
 
 @pytest.mark.parametrize("changes, greatest", [

@@ -3,6 +3,7 @@ import pytest
 
 from slatik.layout.kit import KitError, ParameterError, load
 from slatik.layout.resistor import _Rules, resistor_array
+from tests.kits import SwappedKit
 from tests.nets import trace
 
 
@@ -169,17 +170,6 @@ def test_catalogue_ladder(catalogue, layout):
     assert drawn.info["pcell"].pcell_parameters_by_name()["l"] == "7.5u"
     for index in range(9):
         assert set(units_reached(drawn, f"T{index}")) == {p for p in (index, index + 1) if 1 <= p <= 8}
-
-
-class SwappedKit:
-    """The kit's rules with some values replaced, read as the kit reads them."""
-
-    def __init__(self, **changes):
-        kit = load()
-        self.name = kit.name
-        self.rules = {**kit.rules, **changes}
-
-    rule = type(load()).rule
 
 
 @pytest.mark.parametrize("changes, space", [
