@@ -200,7 +200,7 @@ The gate resistance misses its row at every corner, the wiring share of the pair
 
 The kit model's own 5.0 ohm is no gate poly resistance. With ``rfmode`` at its default of 0 the model's ``rshg`` and ``rgo`` are zero, and the study deck ``doc/review/model_gate.sp`` (run by ``make review``) shows that its real part scales as 1 / (W L) and does not change with the finger count: 5.01 ohm for 20 um in 10 or in 20 fingers, 2.50 ohm for 40 um or for L = 0.26 um, and 4.17 ohm for 24 um in 12 fingers. Magic's extraction gives gate poly no resistance either (its technology file holds none for poly), so the distributed resistance of the fingers is in neither. From the kit's 7.0 ohm per square (interconnect file ``sg13g2_typ.itf``) a 2 um finger of 0.13 um has 108 ohm, a twelfth of it with both ends contacted, so the 10 fingers of one half add 0.90 ohm that the figures above leave out. With one end contacted it would be a third, 3.59 ohm.
 
-The layout's share of the gate resistance follows by hand from the kit's interconnect values: 9 ohm for each Via1 and each Via2, 15 ohm for a poly contact, 0.110 ohm per square on Metal1 and 0.088 on Metal3. For half A of nmos_pair at tt:
+The hand calculation of the layout's share of the gate resistance takes the kit's interconnect values: 9 ohm for each Via1 and each Via2, 15 ohm for a poly contact, 0.110 ohm per square on Metal1 and 0.088 on Metal3. For half A of nmos_pair at tt:
 
 ================================================= ==========
 Part                                              ohm
@@ -219,14 +219,14 @@ extracted figure                                  13.38
 
 The wiring capacitance lies mostly at the buses, beyond the riser stacks, so the stacks see the whole Cgg while the model's own real part is divided by the square of the capacitance ratio. The single Via1 and Via2 of the riser stacks carry 9.2 of the 10.6 ohm of feed.
 
-The case ``tests/cases/single_sided_pair.py`` draws the catalogue pair with its bottom gate heads and contacts removed, so each finger is fed from the top bus alone. ``tests/test_pair_rf.py`` runs pair_rf on both through ``signoff sim`` with ``tests/cases/pair_rf.toml`` and holds each figure within 10% of the hand calculation. At tt the single-sided pair reads 19.05 and 18.97 ohm against 18.73 and 18.78 ohm by hand, and the double-sided pair 13.38 and 13.37 ohm against 12.79 and 12.81 ohm, so the bench tells the two feeds apart by 5.7 ohm.
+The case ``tests/cases/single_sided_pair.py`` draws the catalogue pair with its bottom gate heads and contacts removed, so each finger is fed from the top bus alone. ``tests/test_pair_rf.py`` runs pair_rf on both through ``signoff sim`` with ``tests/cases/pair_rf.toml`` and holds each figure within 10% of the hand calculation. At tt the single-sided pair reads 19.05 and 18.97 ohm against 18.73 and 18.78 ohm from the hand calculation, and the double-sided pair 13.38 and 13.37 ohm against 12.79 and 12.81 ohm, so the bench tells the two feeds apart by 5.7 ohm.
 
 The extracted wiring capacitance explains Cgg and its mismatch. Summed over the extracted netlist, the capacitors on GA come to 13.36 fF and those on GB to 13.18 fF, of which 7.64 fF lie between the two gates' interleaved buses and 3.66 and 3.34 fF go to VSS. The model's 24.98 fF plus these give 38.34 and 38.16 fF against the bench's 37.80 and 37.62 fF, and the difference of 0.18 fF between the halves is the bench's difference. GA carries more to VSS because its risers stand at the outer ends of the row, next to the ring, and its outer fingers lie next to the dummies. The test holds Cgg to the sum within 3% and the difference within 25%.
 
 Passive values
 --------------
 
-The benches ``benches/ladder_dc.sp`` and ``benches/mim_ac.sp`` measure the extracted ladder and capacitor. No row of the specification uses them, so ``signoff run`` does not run them, and ``signoff sim signoff/primitives.toml ladder_dc`` and ``mim_ac`` print the figures below. ``tests/test_passive_values.py`` runs both at the three corners and holds them to the kit's corner values by hand: the rppd sheet resistance times l / w within 5%, and the MIM area capacitance times the plate area within 2%.
+The benches ``benches/ladder_dc.sp`` and ``benches/mim_ac.sp`` measure the extracted ladder and capacitor. No row of the specification uses them, so ``signoff run`` does not run them, and ``signoff sim signoff/primitives.toml ladder_dc`` and ``mim_ac`` print the figures below. ``tests/test_passive_values.py`` runs both at the three corners and holds them to a hand calculation from the kit's corner values: the rppd sheet resistance times l / w within 5%, and the MIM area capacitance times the plate area within 2%.
 
 ==================================== ============ ============ ============ ==============================
 Figure                               tt           ss_hot_low   ff_cold_high Hand calculation

@@ -123,7 +123,7 @@ def poly_rg(drawn, gate, sides, itf):
 
 
 def expected(drawn, gate, sides, itf, figures):
-    """Re(Zg) by hand: the feed in series with the gate, whose own 5 ohm sits behind the wiring capacitance."""
+    """Hand calculation of Re(Zg): the feed in series with the gate, whose own 5 ohm sits behind the wiring capacitance."""
     cgg = figures["cgg_a_ff" if gate == "GA" else "cgg_b_ff"]
     weight = (figures["cgg_model_ff"] / cgg) ** 2
     return hand_rg(drawn, gate, sides, itf) + figures["rg_model_ohm"] * weight

@@ -1,4 +1,4 @@
-"""ladder_dc and mim_ac on the extracted passive cells, against the kit's sheet values by hand."""
+"""ladder_dc and mim_ac on the extracted passive cells, against a hand calculation from the kit's sheet values."""
 import os
 import re
 from pathlib import Path
