@@ -93,7 +93,7 @@ Every terminal carries a row of Via1 over its head, strap or bar, and a Metal2 r
 
 A dummy unit sits at each end. Both of its heads are joined on Metal1 to the bulk net, so neither dummy floats and each appears in the netlist as an rppd shorted to the bulk.
 
-The row sits in a ptap ring (``ring=True``), ``margin`` um clear of the units' implants, which keeps the ring's pSD one pSD space from theirs. The kit's rppd has a bulk terminal, the substrate under its body, and the ring ties that substrate to the bulk net, which also holds the dummies and is a pin. Every unit of the extracted netlist then has the bulk pin as its bulk node, and the substrate under the ladder has a defined potential next to the comparators. Note that signoff's LVS compares an rppd by its two ends only, so it would pass an array whose substrate is not tied. Without a ring, the dummies' heads are joined by Metal1 bars beside them and one bar under the row, and the substrate must be tied by the block around the array.
+The row sits in a ptap ring (``ring=True``), ``margin`` um clear of the units' implants, which keeps the ring's pSD one pSD space from theirs. The kit's rppd has a bulk terminal, the substrate under its body, and the ring ties that substrate to the bulk net, which also holds the dummies and is a pin. Every unit of the extracted netlist then has the bulk pin as its bulk node, and the substrate under the ladder has a defined potential next to the comparators. Note that signoff's LVS compares an rppd by its two ends only: a ring-less variant whose substrate came out as a node of its own matched the schematic's VSS in a trial run that is not kept, so ``tests/test_resistor.py`` holds the catalogue ladder to its ring instead. Without a ring, the dummies' heads are joined by Metal1 bars beside them and one bar under the row, and the substrate must be tied by the block around the array.
 
 ====================== ======== ==================================================
 Net                    Layer    Terminal

@@ -179,3 +179,13 @@ def test_catalogue_ladder(catalogue, layout):
 ])
 def test_unit_space_is_the_greatest_need(changes, space):
     assert _Rules.of(SwappedKit(**changes)).unit_space == space
+
+
+def test_catalogue_ladder_substrate_tied_by_ring(catalogue, layout):
+    # signoff's LVS matches an rppd by its two ends, so the ring is the substrate tie
+    drawn, _ = catalogue.CELLS["rppd_ladder"](layout)
+    ring = drawn.info["ring"]
+    assert ring is not None and ring["net"] == "VSS"
+    for entry in drawn.info["placed"]:
+        assert entry["extent"].inside(ring["inner"])
+    assert drawn.terminal("VSS").box.inside(ring["outer"])
