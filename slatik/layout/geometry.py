@@ -64,6 +64,16 @@ class Canvas:
         self.cell.shapes(self.index(f"{layer}.text")).insert(db.Text(text, db.Trans(box.center())))
 
 
+def merged_boxes(cell, kit, layer, key):
+    """Bounding boxes of the merged shapes of one kit layer below a cell, sorted by key."""
+    layout = cell.layout()
+    index = layout.find_layer(*kit.layer(layer))
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=key)
+
+
 def nm(value_um):
     return int(round(value_um * 1000))
 

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_count, nm, snap_up
+from .geometry import Canvas, Drawn, Terminal, check_count, merged_boxes, nm, snap_up
 from .kit import ParameterError, load, um
 from .ring import guard_ring
 
@@ -178,11 +178,7 @@ class _Rules:
 
 def _read_pcell(layout, pcell, kit):
     def merged(layer):
-        index = layout.find_layer(*kit.layer(layer))
-        if index is None:
-            return []
-        region = db.Region(pcell.begin_shapes_rec(index)).merged()
-        return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.bottom)
+        return merged_boxes(pcell, kit, layer, key=lambda box: box.bottom)
 
     heads = merged("Metal1")
     body = merged("PolyRes")

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_count, check_size, nm, snap_up
+from .geometry import Canvas, Drawn, Terminal, check_count, check_size, merged_boxes, nm, snap_up
 from .kit import um
 from .kit import ParameterError
 
@@ -151,11 +151,7 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
 
 def _read_pcell(layout, pcell, kit, count):
     def merged(layer):
-        index = layout.find_layer(*kit.layer(layer))
-        if index is None:
-            return []
-        region = db.Region(pcell.begin_shapes_rec(index)).merged()
-        return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
+        return merged_boxes(pcell, kit, layer, key=lambda box: box.left)
 
     metal = merged("Metal1")
     polys = merged("GatPoly")
