@@ -9,7 +9,7 @@ xb d d gbias gb 0 0 nmos_pair
 vgb gb 0 dc 0.6 ac 1
 
 * the kit model alone, one half's size
-xm d gm 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xm d gm 0 0 sg13_lv_nmos w=24u l=0.13u ng=12
 vgm gm 0 dc 0.6 ac 1
 
 vbias gbias 0 dc 0.6

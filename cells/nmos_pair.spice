@@ -1,8 +1,8 @@
-* nmos_pair: two 20 um halves of 10 fingers, ABBA by finger, in a ptap ring
+* nmos_pair: two 24 um halves of 12 fingers, ABBA in units of 2 fingers, in a ptap ring
 .subckt nmos_pair DA DB GA GB S VSS
-XMA DA GA S VSS sg13_lv_nmos w=20u l=0.13u ng=10
-XMB DB GB S VSS sg13_lv_nmos w=20u l=0.13u ng=10
-* the outer strips belong to A's drain, so both dummies sit on DA
-XD1 DA VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XD2 DA VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMA DA GA S VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XMB DB GB S VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* the outer strips of the active fingers are sources, so both dummies sit on S
+XD1 S VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XD2 S VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 .ends

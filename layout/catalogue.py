@@ -35,7 +35,7 @@ def build_device(layout, cell, kind):
     return enclose(layout, row, cell), schematic.ports
 
 
-def build_pair(layout, cell, kind):
+def build_pair(layout, cell, kind, unit=2):
     schematic = read_subcircuit(ROOT / "cells" / f"{cell}.spice", cell)
     half_a = schematic.instance("XMA")
     half_b = schematic.instance("XMB")
@@ -45,7 +45,7 @@ def build_pair(layout, cell, kind):
     dummies = any(instance.name.upper().startswith("XD") for instance in schematic.instances)
     drain_a, gate_a, source, bulk = half_a.nodes
     drain_b, gate_b, _, _ = half_b.nodes
-    drawn = pair(layout, kind, width, length, fingers, unit=1, dummies=dummies, name=cell,
+    drawn = pair(layout, kind, width, length, fingers, unit=unit, dummies=dummies, name=cell,
                  nets=(gate_a, gate_b, drain_a, drain_b, source, bulk))
     return drawn, schematic.ports
 

@@ -1,7 +1,9 @@
+import klayout.db as db
 import pytest
 
-from slatik.layout.kit import load
-from slatik.layout.pair import pair
+from slatik.layout.kit import ParameterError, load
+from slatik.layout.pair import balanced, balancing_counts, pair
+from tests.figures import ROOT, load_module
 from tests.nets import mirrored, trace
 
 
@@ -14,7 +16,7 @@ def length(region):
     return sum(polygon.bbox().width() * polygon.bbox().height() for polygon in region.merged().each())
 
 
-@pytest.fixture(params=[("nmos", 10, 1), ("pmos", 10, 1), ("nmos", 8, 2)], ids=lambda p: f"{p[0]}-{p[1]}x{p[2]}")
+@pytest.fixture(params=[("nmos", 12, 2), ("pmos", 12, 2), ("nmos", 8, 2)], ids=lambda p: f"{p[0]}-{p[1]}x{p[2]}")
 def drawn(layout, request):
     kind, fingers, unit = request.param
     return pair(layout, kind, 2.0, 0.13, fingers, unit=unit, name="dut")
@@ -86,7 +88,64 @@ def test_drain_vias_even_units(layout):
 
 
 def test_drain_vias_single_finger_units(layout):
-    """With one-finger units the two outer strips are A's drain: one strip more than B."""
-    drawn = pair(layout, "nmos", 2.0, 0.13, 10, unit=1, name="odd")
+    """With one-finger units, asked for explicitly, the two outer strips are A's drain: one strip more than B."""
+    drawn = pair(layout, "nmos", 2.0, 0.13, 10, unit=1, name="odd", unbalanced=True)
     nets = drawn.info["strip_nets"]
     assert nets.count("DA") == nets.count("DB") + 1
+
+
+@pytest.mark.parametrize("fingers, unit, message", [
+    (10, 1, "A's drain 6 strips and B's 5, and the dummies sit beside a drain; "
+            "8 fingers in units of 2, 12 fingers in units of 2, 8 fingers in units of 4 balance it"),
+    (12, 1, "A's drain 7 strips and B's 6, and the dummies sit beside a drain; "
+            "12 fingers in units of 2, 12 fingers in units of 6, 8 fingers in units of 2 balance it"),
+])
+def test_unbalanced_order_refused(layout, fingers, unit, message):
+    with pytest.raises(ParameterError, match=message):
+        pair(layout, "nmos", 2.0, 0.13, fingers, unit=unit, name="refused")
+
+
+def test_named_counts_balance():
+    for fingers, unit in balancing_counts(10, 1):
+        assert balanced(fingers, unit)
+    assert not balanced(10, 1) and not balanced(12, 3)
+
+
+def test_unbalanced_without_dummies_refused(layout):
+    with pytest.raises(ParameterError, match="give A's drain 6 strips and B's 5;"):
+        pair(layout, "nmos", 2.0, 0.13, 10, unit=1, dummies=False, name="bare")
+
+
+def drain_shapes(drawn):
+    """Drawn diffusion of each drain net: the active outside the gate poly, strip by strip."""
+    kit = load()
+    layout = drawn.cell.layout()
+    region = {}
+    for layer in ("Activ", "GatPoly"):
+        region[layer] = db.Region(drawn.cell.begin_shapes_rec(layout.find_layer(*kit.layer(layer))))
+    gates = region["GatPoly"] & region["Activ"]
+    strips = sorted((region["Activ"] - gates).merged().each(), key=lambda polygon: polygon.bbox().left)
+    active = drawn.info["active"]
+    strips = [polygon for polygon in strips if polygon.bbox().inside(active)]
+    nets = drawn.info["strip_nets"]
+    assert len(strips) == len(nets)
+    found = {}
+    for polygon, net in zip(strips, nets):
+        area, perimeter = found.get(net, (0, 0))
+        found[net] = (area + polygon.area(), perimeter + polygon.perimeter())
+    return found
+
+
+def test_catalogue_drains_equal(layout):
+    drawn, _ = load_module(ROOT / "layout" / "catalogue.py").CELLS["nmos_pair"](layout)
+    found = drain_shapes(drawn)
+    assert drawn.info["strip_nets"].count("DA") == drawn.info["strip_nets"].count("DB") == 6
+    assert found["DA"] == found["DB"]
+    # the dummies' inner strips are sources
+    nets = drawn.info["strip_nets"]
+    assert nets[1] == nets[-2] == "S"
+
+
+def test_unbalanced_drains_differ(layout):
+    found = drain_shapes(pair(layout, "nmos", 2.0, 0.13, 10, unit=1, name="odd", unbalanced=True))
+    assert found["DA"][0] > found["DB"][0] and found["DA"][1] > found["DB"][1]

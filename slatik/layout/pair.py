@@ -1,7 +1,7 @@
 from .geometry import Canvas, Terminal, check_count, check_kind, nm
 from .kit import ParameterError, load
 from .ring import enclose
-from .row import DUMMY, Member, draw_row
+from .row import DUMMY, Member, assign_strips, draw_row
 
 
 def abba(units):
@@ -12,24 +12,68 @@ def abba(units):
     return ["A", "B", "B", "A"] * (units // 2)
 
 
-def pair(layout, kind="nmos", width=2.0, length=0.13, fingers=10, unit=1, dummies=True,
-         name=None, kit="ihp-sg13g2", nets=("GA", "GB", "DA", "DB", "S", "B"),
-         ring=True, exit_length=0.5):
-    """Two matched devices A and B of `fingers` fingers each, interdigitated ABBA in units of `unit` fingers.
-
-    Each gate has a near bus at one end of its fingers and a far bus at the other,
-    A near at the top and B near at the bottom, so both see the same gate feed.
-    The source strap runs in the middle between the two drain straps.
-    """
-    kit = load(kit)
-    check_kind(kind)
+def pair_order(fingers, unit, dummies=True):
+    """Finger keys of a pair row: ABBA repeated in units of `unit` fingers, a dummy at each end."""
     check_count("fingers", fingers)
     check_count("unit", unit)
     if fingers % unit:
         raise ParameterError(f"{fingers} fingers do not split into units of {unit}")
-    gate_a, gate_b, drain_a, drain_b, source, bulk = nets
     order = [finger for letter in abba(fingers // unit) for finger in [letter] * unit]
-    order = [DUMMY] * bool(dummies) + order + [DUMMY] * bool(dummies)
+    return [DUMMY] * bool(dummies) + order + [DUMMY] * bool(dummies)
+
+
+def drain_balance(fingers, unit, dummies=True):
+    """Diffusion strips of A's and B's drains, and whether the strips beside the dummies are sources."""
+    order = pair_order(fingers, unit, dummies)
+    members = {"A": Member("GA", "S", "DA"), "B": Member("GB", "S", "DB")}
+    count = int(bool(dummies))
+    nets = assign_strips(order, members, "B", count)
+    ends = {nets[count], nets[len(order) - count]}
+    return nets.count("DA"), nets.count("DB"), ends == {"S"}
+
+
+def balanced(fingers, unit, dummies=True):
+    """True where both drains hold equal strips and, with dummies, the dummies sit on the source."""
+    try:
+        strips_a, strips_b, on_source = drain_balance(fingers, unit, dummies)
+    except ParameterError:
+        return False
+    return strips_a == strips_b and (on_source or not dummies)
+
+
+def balancing_counts(fingers, unit, dummies=True, shown=3):
+    """Nearby (fingers, unit) pairs that balance the drains, nearest first."""
+    found = []
+    for count in range(max(2, fingers - 6), fingers + 7):
+        for size in range(1, count // 2 + 1):
+            if count % size == 0 and (count // size) % 2 == 0 and balanced(count, size, dummies):
+                found.append((abs(count - fingers), abs(size - unit), count, size))
+    return [(count, size) for _, _, count, size in sorted(found)[:shown]]
+
+
+def pair(layout, kind="nmos", width=2.0, length=0.13, fingers=12, unit=2, dummies=True,
+         name=None, kit="ihp-sg13g2", nets=("GA", "GB", "DA", "DB", "S", "B"),
+         ring=True, exit_length=0.0, unbalanced=False):
+    """Two matched devices A and B of `fingers` fingers each, interdigitated ABBA in units of `unit` fingers.
+
+    Each gate has a near bus at one end of its fingers and a far bus at the other,
+    A near at the top and B near at the bottom, so both see the same gate feed.
+    The source strap runs in the middle between the two drain straps. An order whose
+    drains hold different numbers of strips, or whose dummies sit beside a drain, is
+    refused unless `unbalanced` is set.
+    """
+    kit = load(kit)
+    check_kind(kind)
+    order = pair_order(fingers, unit, dummies)
+    if not unbalanced and not balanced(fingers, unit, dummies):
+        strips_a, strips_b, on_source = drain_balance(fingers, unit, dummies)
+        counts = ", ".join(f"{count} fingers in units of {size}" for count, size in
+                           balancing_counts(fingers, unit, dummies))
+        beside = "" if on_source or not dummies else ", and the dummies sit beside a drain"
+        raise ParameterError(
+            f"{fingers} fingers in units of {unit} give A's drain {strips_a} strips and B's {strips_b}{beside}; "
+            f"{counts} balance it, or pass unbalanced=True")
+    gate_a, gate_b, drain_a, drain_b, source, bulk = nets
     name = name or f"{kind}_pair_w{width:g}_l{length:g}_nf{fingers}".replace(".", "p")
     row = draw_row(
         layout, f"{name}_row" if ring else name, kit, kind, width, length, order,
@@ -46,7 +90,6 @@ def pair(layout, kind="nmos", width=2.0, length=0.13, fingers=10, unit=1, dummie
         exits = []
         for riser in row.info["risers"][gate]:
             exits.append(canvas.box("Metal3", riser.left, riser.top, riser.right, top))
-        first = row.info["risers"][gate][0]
-        drawn.terminals[gate] = Terminal("Metal3", first + exits[0])
+        drawn.terminals[gate] = Terminal("Metal3", exits[0])
         drawn.info.setdefault("exits", {})[gate] = exits
     return drawn

@@ -102,7 +102,7 @@ def _place_contacts(canvas, outer, inner, ring, cont, space, grid):
     return counts
 
 
-def enclose(layout, drawn, name, margin=0.3, width=0.5, kit="ihp-sg13g2"):
+def enclose(layout, drawn, name, margin=0.5, width=0.5, kit="ihp-sg13g2"):
     """A new cell holding a drawn row inside its guard ring, with the row's bulk strips tied to the ring."""
     kit = load(kit)
     ring_kind = RING_FOR[drawn.kind]

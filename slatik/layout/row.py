@@ -7,6 +7,7 @@ from .kit import um
 from .kit import ParameterError
 
 DUMMY = "dummy"
+STRAP_INSET = 200  # nm; see _draw_straps
 
 
 @dataclass
@@ -33,6 +34,8 @@ class Rules:
     via_m1_endcap: int
     metal_width: int
     metal_space: int
+    metal_wide_space: int
+    metal_wide_width: int
     metal_enclosure: int
     metal_endcap: int
     metal_area: float
@@ -54,6 +57,8 @@ class Rules:
             via_m1_endcap=nm(kit.rule("V1_c1")),
             metal_width=nm(kit.rule("Mn_a")),
             metal_space=nm(kit.rule("Mn_b")),
+            metal_wide_space=nm(kit.rule("Mn_e")),
+            metal_wide_width=nm(kit.rule("Mn_e_w")),
             metal_enclosure=nm(kit.rule("Mn_c")),
             metal_endcap=nm(kit.rule("Mn_c1")),
             metal_area=kit.rule("Mn_d") * 1e6,
@@ -134,7 +139,7 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
     nets = assign_strips(fingers, members, bulk, dummies)
 
     heads = _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels)
-    straps = _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order)
+    straps = _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, set(levels))
     bulk_links = _draw_dummy_ties(canvas, rules, strips, nets, bulk, fingers, heads["heads"], active)
 
     drawn = Drawn(cell=cell, kit=kit, kind=kind, bulk_links=bulk_links)
@@ -144,7 +149,7 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
         drawn.terminals[bulk] = Terminal("Metal1", bulk_links[0])
     drawn.info.update(
         strips=strips, strip_nets=nets, fingers=list(fingers), polys=polys, active=active,
-        risers=heads["risers"], buses=heads["buses"], tracks=straps["tracks"],
+        risers=heads["risers"], buses=heads["buses"], crossings=heads["crossings"], tracks=straps["tracks"],
         exit_top=heads["exit_top"], bulk=bulk)
     return drawn
 
@@ -205,35 +210,127 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
             bus = canvas.box("Metal1", span_left, row.bottom, span_right, row.top)
             buses.setdefault(net, []).append(bus)
 
-    # risers over each net's outermost fingers join its top and bottom buses
+    # risers over runs of each net's own fingers join its top and bottom buses
     used_levels = [level for pair in levels.values() for level in pair]
     highest = max(used_levels)
     riser_bottom = head_box(active_fingers[0], "bottom", highest).center().y - rules.via // 2 - rules.metal_endcap
     riser_top = head_box(active_fingers[0], "top", highest).center().y + rules.via // 2 + rules.metal_endcap
-    riser_width = snap_up(rules.via + 2 * rules.metal_endcap, rules.grid)
+    pitch = polys[1].center().x - polys[0].center().x if len(polys) > 1 else head + rules.metal_space
     pad_height = snap_up(max(rules.metal_width, rules.via + 2 * rules.metal_enclosure), rules.grid)
-    pad_length = snap_up(max(rules.via + 2 * rules.metal_endcap, rules.metal_area / pad_height), 2 * rules.grid)
+    spine = snap_up(rules.via + 2 * rules.metal_endcap, 2 * rules.grid)
+
+    # every riser of every gate gets the same via columns: the most that the narrowest riser holds
+    planned = []
+    for net in levels:
+        for run in riser_runs(fingers, members, net):
+            # risers of neighbouring runs keep the wide-metal space, as they run in parallel
+            left = snap_up(polys[run[0]].center().x - pitch // 2 + rules.metal_wide_space // 2, rules.grid)
+            right = polys[run[-1]].center().x + pitch // 2 - rules.metal_wide_space // 2
+            right -= right % rules.grid
+            left, right = _at_least(left, right, spine, rules.grid)
+            columns = via_columns(left + rules.metal_endcap, right - rules.metal_endcap,
+                                  rules.via, rules.via_space, rules.grid)
+            planned.append((net, left, right, columns))
+    least = min(len(columns) for *_, columns in planned)
 
     risers = {}
     terminals = {}
-    for net in levels:
-        own = [index for index in active_fingers if members[fingers[index]].gate == net]
-        for index in sorted({own[0], own[-1]}):
-            x = polys[index].center().x
-            riser = canvas.box("Metal3", x - riser_width // 2, riser_bottom, x + riser_width // 2, riser_top)
-            risers.setdefault(net, []).append(riser)
-            for bus in buses[net]:
-                y = bus.center().y
-                half = rules.via // 2
+    crossings = {}
+    for net, left, right, columns in planned:
+        # a narrow spine over the active, widened to a landing where it meets a bus
+        middle = (left + right) // 2
+        middle -= middle % rules.grid
+        step = rules.via + rules.via_space
+        columns = [middle + (2 * index - (least - 1)) * step // 2 for index in range(least)]
+        riser = canvas.box("Metal3", middle - spine // 2, riser_bottom, middle + spine // 2, riser_top)
+        risers.setdefault(net, []).append(riser)
+        span = columns[-1] - columns[0] + rules.via + 2 * rules.metal_endcap
+        pad_length = snap_up(max(span, rules.metal_area / pad_height), 2 * rules.grid)
+        landing = snap_up(max(span, spine), 2 * rules.grid)
+        centre = (columns[0] + columns[-1]) // 2
+        for bus in buses[net]:
+            y = _pad_centre(bus, active, pad_height, rules)
+            half = rules.via // 2
+            for x in columns:
                 canvas.box("Via1", x - half, y - half, x + half, y + half)
-                canvas.box("Metal2", x - pad_length // 2, y - pad_height // 2, x + pad_length // 2, y + pad_height // 2)
                 canvas.box("Via2", x - half, y - half, x + half, y + half)
+            canvas.box("Metal2", centre - pad_length // 2, y - pad_height // 2,
+                       centre + pad_length // 2, y + pad_height // 2)
+            land = canvas.box("Metal3", centre - landing // 2, y - pad_height // 2,
+                              centre + landing // 2, y + pad_height // 2)
+            crossings.setdefault(net, []).append(
+                {"riser": riser, "bus": bus, "landing": land, "vias": len(columns), "y": y})
+    for net in levels:
         terminals[net] = Terminal("Metal3", risers[net][0])
     return {"terminals": terminals, "buses": buses, "risers": risers, "heads": head_boxes,
-            "exit_top": riser_top}
+            "exit_top": riser_top, "crossings": crossings}
 
 
-def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order):
+def _pad_centre(bus, active, pad_height, rules):
+    """Height of a bus's vias and Metal2 pad: the bus centre, moved away from the active where
+    the pad would come closer than the wide-metal space to the straps over it."""
+    y = bus.center().y
+    if bus.bottom >= active.top:
+        y = max(y, active.top + rules.metal_wide_space + pad_height // 2)
+        if y + rules.via // 2 + rules.via_m1_enclosure > bus.top:
+            raise ParameterError("a gate bus is too narrow to hold its vias clear of the straps")
+    else:
+        y = min(y, active.bottom - rules.metal_wide_space - pad_height // 2)
+        if y - rules.via // 2 - rules.via_m1_enclosure < bus.bottom:
+            raise ParameterError("a gate bus is too narrow to hold its vias clear of the straps")
+    return y
+
+
+def riser_runs(fingers, members, net):
+    """Fingers under the two risers of a gate net: its widest run of own fingers left of
+    the row's centre and the mirror image of that run.
+
+    A run that straddles the centre offers its left half. Between runs of equal width the
+    outer one is taken.
+    """
+    own = [index for index, key in enumerate(fingers) if key != DUMMY and members[key].gate == net]
+    runs = []
+    for index in own:
+        if runs and runs[-1][-1] == index - 1:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    centre = (len(fingers) - 1) / 2
+    candidates = []
+    for run in runs:
+        if run[-1] < centre:
+            candidates.append(run)
+        elif run[0] < centre:
+            candidates.append([index for index in run if index < centre])
+    if not candidates:
+        return [runs[0]]
+    best = max(candidates, key=lambda run: (len(run), -run[0]))
+    mirror = [len(fingers) - 1 - index for index in reversed(best)]
+    if any(index not in own for index in mirror):
+        raise ParameterError(f"the fingers of gate {net} are not placed symmetrically about the row's centre")
+    return [best, mirror]
+
+
+def via_columns(low, high, via, space, grid):
+    """Centres of as many vias in one row as fit between low and high, about their middle."""
+    pitch = via + space
+    count = max(1, (high - low - via) // pitch + 1)
+    used = (count - 1) * pitch + via
+    start = low + ((high - low - used) // 2 // grid) * grid
+    return [start + index * pitch + via // 2 for index in range(count)]
+
+
+def _at_least(left, right, width, grid):
+    """A span widened about its middle to at least `width`."""
+    if right - left >= width:
+        return left, right
+    middle = (left + right) // 2
+    middle -= middle % grid
+    half = snap_up(width, 2 * grid) // 2
+    return middle - half, middle + half
+
+
+def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, gate_nets):
     """Metal2 tracks across the fingers over the active, one for each source or drain net."""
     strap_nets = [net for net in strap_order if net in nets]
     missing = sorted({net for net in nets if net != bulk} - set(strap_nets))
@@ -241,12 +338,16 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order):
         raise ParameterError(f"no strap track is given for {', '.join(missing)}")
     count = len(strap_nets)
     height = active.height()
-    track = (height - (count - 1) * rules.metal_space) // count
+    # tracks wider than Mn_e_w that run in parallel keep the wide-metal space
+    space = rules.metal_space
+    if (height - (count - 1) * space) // count > rules.metal_wide_width:
+        space = rules.metal_wide_space
+    track = (height - (count - 1) * space) // count
     track -= track % rules.grid
     via_inset = rules.via_m1_endcap
     least = rules.via + via_inset + rules.metal_enclosure
     if track < least:
-        need = (count * least + (count - 1) * rules.metal_space) / 1000
+        need = (count * least + (count - 1) * space) / 1000
         raise ParameterError(
             f"finger width {height / 1000} um cannot hold {count} Metal2 straps; it must be at least {need} um")
 
@@ -264,15 +365,30 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order):
 
     terminals = {}
     tracks = {}
-    for position, net in enumerate(strap_nets):
-        bottom = active.bottom + position * (track + rules.metal_space)
-        top = bottom + track
-        bar = canvas.box("Metal2", left, bottom, right, top)
-        terminals[net] = Terminal("Metal2", bar)
+    pitch = rules.via + rules.via_space
+
+    def via_rows(bottom, top):
         low = max(bottom + rules.metal_enclosure, active.bottom + via_inset)
         high = min(top - rules.metal_enclosure, active.top - via_inset)
-        pitch = rules.via + rules.via_space
-        count_vias = max(1, (high - low + rules.via_space) // pitch)
+        return max(1, (high - low + rules.via_space) // pitch), low, high
+
+    for position, net in enumerate(strap_nets):
+        bottom = active.bottom + position * (track + space)
+        top = bottom + track
+        # an outer track of a source or drain gives up room that holds no via row, up to
+        # STRAP_INSET, which moves it away from the gate pads beside the active
+        count_vias, low, high = via_rows(bottom, top)
+        if net not in gate_nets and position in (0, count - 1):
+            slack = high - low + rules.via_space - count_vias * pitch
+            inset = min(STRAP_INSET, slack)
+            inset -= inset % rules.grid
+            if position == 0:
+                bottom += inset
+            else:
+                top -= inset
+        bar = canvas.box("Metal2", left, bottom, right, top)
+        terminals[net] = Terminal("Metal2", bar)
+        count_vias, low, high = via_rows(bottom, top)
         used = count_vias * pitch - rules.via_space
         start = low + ((high - low - used) // 2 // rules.grid) * rules.grid
         vias = 0
