@@ -6,9 +6,9 @@ This release holds the primitive library and its catalogue:
 
 | Primitive | Function | Contents |
 |---|---|---|
-| device | `slatik.layout.device.device` | one MOSFET of nf fingers from the kit's nmos or pmos PCell, gate contacted at both finger ends and joined by Metal1 buses and Metal3 risers, source and drain strapped on Metal2, optional dummy fingers tied to the bulk net |
+| device | `slatik.layout.device.device` | one MOSFET of nf fingers from the kit's nmos or pmos PCell, gate contacted at both finger ends and joined by Metal1 buses and Metal3 risers with a row of vias at every bus, source and drain strapped on Metal2, optional dummy fingers tied to the bulk net |
 | guard ring | `slatik.layout.ring.guard_ring` | a closed ptap ring (p+ in the substrate) or ntap ring (n+ in NWell), Metal1 over the whole ring, contacts on every side, sized to enclose a given box |
-| pair | `slatik.layout.pair.pair` | two devices A and B interdigitated ABBA, dummies at both ends, gate buses brought out on the same side at equal length, a source strap symmetric about the centre line, inside its ring |
+| pair | `slatik.layout.pair.pair` | two devices A and B interdigitated ABBA in units of an even number of fingers, drains of equal strips, dummies at both ends on the source, gate buses brought out on the same side at equal length, a source strap symmetric about the centre line, inside its ring |
 | mirror | `slatik.layout.mirror.mirror` | a diode-connected reference and a whole-number ratio of output units in one row, the reference in the centre, dummies at both ends, inside its ring |
 | resistor array | `slatik.layout.resistor.resistor_array` | rppd units of one size in a row with dummy units at both ends, joined in series, in parallel or as a ladder with every tap brought out, inside a ptap ring |
 | capacitor | `slatik.layout.capacitor.capacitor` | a MIM capacitor from the kit's cmim PCell, in equal units where one would exceed the kit's largest, its plates brought out on TopMetal1 and Metal5 |
@@ -34,6 +34,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 |---|---|
 | slatik/layout/ | primitives and the finger-row builder they share |
 | slatik/netlist.py | reader for the subcircuits in cells/ |
+| slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
 | slatik/check/ | the guard-ring check of the layout (`make rings`) |
 | cells/ | hand-written schematics, one subcircuit a cell, and the source of the catalogue's device sizes |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
