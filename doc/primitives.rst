@@ -231,7 +231,7 @@ bench figure                                        6.19
 
 ``slatik/feed.py`` computes the DC figure from the extracted netlist: the mean voltage of the gate terminals of the net's devices when the pin is held at 0 V and each gate draws an equal share of 1 A. For half B the hand calculation gives 3.63 ohm and the extracted network 3.72 ohm. The two landings with their spine still carry most of the feed, 2.64 of 3.51 ohm.
 
-The bench reads 0.59 ohm more than the feed and the model's share together. Run once with every wire resistor of the same extracted netlist set to 1 mohm, the bench gives 2.03 ohm, close to the model's share of 2.09 ohm, so the layout's share at 2.4 GHz is 4.16 ohm against 3.68 ohm at DC: the capacitance spread along the feed weights its resistors differently from an even current. That run used the tt netlist that ``tests/test_pair_rf.py`` keeps in ``build/cases/double/simulated.spice``, with ngspice alone, and is not kept as a test.
+The bench reads 0.59 ohm more than the feed and the model's share together. Run once with every wire resistor of the same extracted netlist set to 1 mohm, the bench gives 2.03 ohm, close to the model's share of 2.09 ohm, so the layout's share at 2.4 GHz is 4.16 ohm against 3.68 ohm at DC. The hand calculation, like the DC figure, spreads the gate current evenly and does not model where the wiring capacitance sits along the feed. That run used the tt netlist that ``tests/test_pair_rf.py`` keeps in ``build/cases/double/simulated.spice``, with ngspice alone, and is not kept as a test.
 
 The case ``tests/cases/single_sided_pair.py`` draws the catalogue pair with its bottom gate heads and contacts removed, so each finger is fed from the top bus alone. ``tests/test_pair_rf.py`` runs pair_rf on both through ``signoff sim`` with ``tests/cases/pair_rf.toml``. It holds the DC feed of each extracted network within 10 % of the hand calculation, and each bench figure within 10 % of the hand calculation plus the model's share. At tt:
 

@@ -27,7 +27,7 @@ def drain_balance(fingers, unit, dummies=True):
     order = pair_order(fingers, unit, dummies)
     members = {"A": Member("GA", "S", "DA"), "B": Member("GB", "S", "DB")}
     count = int(bool(dummies))
-    nets = assign_strips(order, members, "B", count)
+    nets = assign_strips(order, members, "bulk", count)
     ends = {nets[count], nets[len(order) - count]}
     return nets.count("DA"), nets.count("DB"), ends == {"S"}
 

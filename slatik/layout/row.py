@@ -380,7 +380,7 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, gate_ne
         count_vias, low, high = via_rows(bottom, top)
         if net not in gate_nets and position in (0, count - 1):
             slack = high - low + rules.via_space - count_vias * pitch
-            inset = min(STRAP_INSET, slack)
+            inset = max(0, min(STRAP_INSET, slack))
             inset -= inset % rules.grid
             if position == 0:
                 bottom += inset
