@@ -71,11 +71,16 @@ def draw(variant):
     return drawn
 
 
+def simulated(variant):
+    """The extracted netlist that the variant's bench ran."""
+    return ROOT / "build" / "cases" / variant / "simulated.spice"
+
+
 def run(variant):
     figures = simulate(CONFIG, "pair_rf", ["tt"], FIGURES, [f"variant={variant}"])["tt"]
     # the run folder is emptied by the next run, so the netlist it simulated is kept
     netlist = ROOT / "build" / "signoff" / "pair_rf.sim.pair_rf" / "spec" / "pair_rf" / "tt" / "cells.spice"
-    kept = ROOT / "build" / "cases" / variant / "simulated.spice"
+    kept = simulated(variant)
     kept.write_text(netlist.read_text())
     return figures
 
@@ -175,36 +180,35 @@ def test_feed_against_hand_calculation(runs, variant, sides, gate):
     """The layout's share at DC: the extracted resistor network under an even gate current."""
     itf, found = runs
     drawn, _ = found[variant]
-    extracted = feed_resistance(ROOT / "build" / "cases" / variant / "simulated.spice", gate)
+    extracted = feed_resistance(simulated(variant), gate)
     hand = hand_rg(drawn, gate, sides, itf)
     assert extracted == pytest.approx(hand, rel=0.10), (extracted, hand)
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: with via arrays the hand calculation puts the single-sided feed 2.1 (A) and 2.3 (B) ohm "
-    "above the double-sided one, and the bench reads 0.9 and 1.0 ohm"))
+STEP_MISS = ("listed miss: with via arrays the hand calculation puts the single-sided feed 2.1 (A) and 2.3 (B) "
+             "ohm above the double-sided one, and the bench reads 0.9 and 1.0 ohm")
+
+
+def predicted_step(found, itf, gate, reference):
+    """Single-sided less double-sided feed: from the hand calculation or from the extracted networks at DC."""
+    if reference == "hand":
+        (double_drawn, double), (single_drawn, single) = found["double"], found["single"]
+        return expected(single_drawn, gate, 1, itf, single) - expected(double_drawn, gate, 2, itf, double)
+    return feed_resistance(simulated("single"), gate) - feed_resistance(simulated("double"), gate)
+
+
+@pytest.mark.parametrize("reference", [
+    pytest.param("hand", marks=pytest.mark.xfail(strict=False, reason=STEP_MISS)),
+    "network",
+])
 @pytest.mark.parametrize("figure", ["rg_a_ohm", "rg_b_ohm"])
-def test_single_sided_reads_higher(runs, figure):
+def test_single_sided_reads_higher(runs, figure, reference):
+    """The bench sees at least half of the step between the two feeds."""
     itf, found = runs
-    double_drawn, double = found["double"]
-    single_drawn, single = found["single"]
     gate = "GA" if figure == "rg_a_ohm" else "GB"
-    step = expected(single_drawn, gate, 1, itf, single) - expected(double_drawn, gate, 2, itf, double)
+    step = predicted_step(found, itf, gate, reference)
     assert step > 1
-    assert single[figure] - double[figure] > step / 2
-
-
-@pytest.mark.parametrize("figure", ["rg_a_ohm", "rg_b_ohm"])
-def test_single_sided_reads_higher_than_feed_step(runs, figure):
-    """The bench sees at least half of the DC feed difference that the two extracted networks hold."""
-    _, found = runs
-    _, double = found["double"]
-    _, single = found["single"]
-    gate = "GA" if figure == "rg_a_ohm" else "GB"
-    step = (feed_resistance(ROOT / "build" / "cases" / "single" / "simulated.spice", gate)
-            - feed_resistance(ROOT / "build" / "cases" / "double" / "simulated.spice", gate))
-    assert step > 1
-    assert single[figure] - double[figure] > step / 2
+    assert found["single"][1][figure] - found["double"][1][figure] > step / 2
 
 
 def test_poly_left_out_is_small_for_double_contacts(runs):
@@ -218,7 +222,7 @@ def test_poly_left_out_is_small_for_double_contacts(runs):
 def test_cgg_against_extracted_capacitors(runs, variant):
     _, found = runs
     _, figures = found[variant]
-    wiring = wiring_capacitance(ROOT / "build" / "cases" / variant / "simulated.spice", ("GA", "GB"))
+    wiring = wiring_capacitance(simulated(variant), ("GA", "GB"))
     for gate, figure in (("GA", "cgg_a_ff"), ("GB", "cgg_b_ff")):
         assert figures[figure] == pytest.approx(figures["cgg_model_ff"] + wiring[gate], rel=0.03)
     assert figures["cgg_a_ff"] - figures["cgg_b_ff"] == pytest.approx(wiring["GA"] - wiring["GB"], rel=0.25)

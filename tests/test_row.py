@@ -4,7 +4,7 @@ import pytest
 from slatik.layout.device import device
 from slatik.layout.kit import ParameterError
 from slatik.layout.pair import pair, pair_order
-from slatik.layout.row import DUMMY, Member, riser_runs, via_columns
+from slatik.layout.row import DUMMY, Member, riser_runs, via_count
 
 PAIR = {"A": Member("GA", "S", "DA"), "B": Member("GB", "S", "DB")}
 
@@ -37,11 +37,16 @@ def test_asymmetric_order_refused():
 
 
 @pytest.mark.parametrize("width, count", [(190, 1), (599, 1), (600, 2), (1419, 3), (1420, 4)])
-def test_via_columns_fill_the_span(width, count):
-    columns = via_columns(0, width, 190, 220, 5)
-    assert len(columns) == count
-    assert columns[0] - 95 >= 0 and columns[-1] + 95 <= width
-    assert all(right - left == 410 for left, right in zip(columns, columns[1:]))
+def test_via_count_fills_the_span(width, count):
+    assert via_count(width, 190, 220) == count
+
+
+def test_landing_vias_inside_the_riser_span(layout):
+    drawn = pair(layout, "nmos", 2.0, 0.13, 12, unit=2, name="dut")
+    for crossing in drawn.info["crossings"]["GA"]:
+        landing = crossing["landing"]
+        # four vias at 0.41 um pitch with 0.05 um end caps
+        assert landing.width() == 3 * 410 + 190 + 2 * 50
 
 
 def test_catalogue_pair_landings(layout):

@@ -74,6 +74,11 @@ def merged_boxes(cell, kit, layer, key):
     return sorted((polygon.bbox() for polygon in region.each()), key=key)
 
 
+def centred(middle, count, pitch):
+    """Centres of `count` equal steps of `pitch` about `middle`."""
+    return [middle + (2 * index - (count - 1)) * pitch // 2 for index in range(count)]
+
+
 def nm(value_um):
     return int(round(value_um * 1000))
 

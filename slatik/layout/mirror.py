@@ -1,4 +1,4 @@
-from .geometry import Canvas, check_count, check_kind, nm
+from .geometry import Canvas, centred, check_count, check_kind, nm
 from .kit import ParameterError, load
 from .ring import enclose
 from .row import DUMMY, Member, draw_row
@@ -85,4 +85,4 @@ def _centres(low, high, pitch, grid):
     count = max(0, high - low - 2 * grid) // pitch + 1
     middle = (low + high) // 2
     middle -= middle % grid
-    return [middle + (2 * index - (count - 1)) * pitch // 2 for index in range(count)]
+    return centred(middle, count, pitch)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_count, check_size, merged_boxes, nm, snap_up
+from .geometry import Canvas, Drawn, Terminal, centred, check_count, check_size, merged_boxes, nm, snap_up
 from .kit import um
 from .kit import ParameterError
 
@@ -228,20 +228,18 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
             right = polys[run[-1]].center().x + pitch // 2 - rules.metal_wide_space // 2
             right -= right % rules.grid
             left, right = _at_least(left, right, spine, rules.grid)
-            columns = via_columns(left + rules.metal_endcap, right - rules.metal_endcap,
-                                  rules.via, rules.via_space, rules.grid)
-            planned.append((net, left, right, columns))
-    least = min(len(columns) for *_, columns in planned)
+            count = via_count(right - left - 2 * rules.metal_endcap, rules.via, rules.via_space)
+            planned.append((net, left, right, count))
+    least = min(count for *_, count in planned)
 
     risers = {}
     terminals = {}
     crossings = {}
-    for net, left, right, columns in planned:
+    for net, left, right, _ in planned:
         # a narrow spine over the active, widened to a landing where it meets a bus
         middle = (left + right) // 2
         middle -= middle % rules.grid
-        step = rules.via + rules.via_space
-        columns = [middle + (2 * index - (least - 1)) * step // 2 for index in range(least)]
+        columns = centred(middle, least, rules.via + rules.via_space)
         riser = canvas.box("Metal3", middle - spine // 2, riser_bottom, middle + spine // 2, riser_top)
         risers.setdefault(net, []).append(riser)
         span = columns[-1] - columns[0] + rules.via + 2 * rules.metal_endcap
@@ -311,13 +309,9 @@ def riser_runs(fingers, members, net):
     return [best, mirror]
 
 
-def via_columns(low, high, via, space, grid):
-    """Centres of as many vias in one row as fit between low and high, about their middle."""
-    pitch = via + space
-    count = max(1, (high - low - via) // pitch + 1)
-    used = (count - 1) * pitch + via
-    start = low + ((high - low - used) // 2 // grid) * grid
-    return [start + index * pitch + via // 2 for index in range(count)]
+def via_count(span, via, space):
+    """How many vias of one row fit in `span`, at least one."""
+    return max(1, (span - via) // (via + space) + 1)
 
 
 def _at_least(left, right, width, grid):
