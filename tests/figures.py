@@ -55,13 +55,18 @@ def parse_figures(text, bench, corner, names):
     return figures
 
 
-def simulate(config, bench, corners, names, defines=()):
-    """signoff sim of one bench; the figures of each corner."""
-    command = ["signoff", "sim", config, bench]
+def simulate(config, bench, corners, names, defines=(), options=(), timeout=600, missed_rows=False):
+    """signoff sim of one bench; the figures of each corner.
+
+    signoff sim exits non-zero when a row misses; with missed_rows the figures are still read,
+    and a bench that printed none fails in parse_figures.
+    """
+    command = ["signoff", "sim", config, bench, *options]
     for define in defines:
         command += ["-D", define]
     if len(corners) == 1:
         command += ["--corner", corners[0]]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    if not missed_rows:
+        assert result.returncode == 0, result.stdout + result.stderr
     return {corner: parse_figures(result.stdout, bench, corner, names) for corner in corners}

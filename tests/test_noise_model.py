@@ -480,3 +480,14 @@ def test_deck_without_device(tmp_path):
         instance_size(deck, "xm2")
     with pytest.raises(ValueError, match="has no element rf"):
         element_value(deck, "rf")
+
+
+@pytest.mark.parametrize("load, suffix", [(300.0, ""), (500.0, "_500")])
+def test_input_resistance_against_sp(tmp_path, load, suffix):
+    """The model's input resistance against .sp of a common-gate stage at 100 MHz, where the reactances are small."""
+    names = [f"m2_{figure}{suffix}" for figure in ("gm", "gmb", "gds")] + [f"rin{suffix}"]
+    figures = run_ngspice(CASES / "common_gate_sp.sp", tmp_path, names)
+    m2 = Device(figures[f"m2_gm{suffix}"], figures[f"m2_gmb{suffix}"], figures[f"m2_gds{suffix}"], 0.0)
+    assert input_resistance(m2, load) == pytest.approx(figures[f"rin{suffix}"], rel=0.01)
+    # 1/gm2 alone would read 42 ohm, off by a quarter at 300 ohm and more at 500 ohm
+    assert abs(1 / m2.gm - figures[f"rin{suffix}"]) > 0.2 * figures[f"rin{suffix}"]

@@ -1,0 +1,155 @@
+* lna: inductorless tunable LNA, 1.80 to 1.88 GHz (BAND low) and 2.40 to 2.48 GHz (BAND high)
+
+.subckt lna RFIN RFOUT EN BAND IBIAS VDD VSS
+
+* enable and band logic, two devices in series on each side
+xmi1p enbm EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi1q ENB EN enbm VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi1n ENB EN enbn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmi1m enbn EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmi2p enhm ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmi2q ENH ENB enhm VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmi2n ENH ENB enhn VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmi2m enhn ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* fast start: FAST is high for about 100 ns after EN rises and bypasses the coupling bias resistors
+xrdl ENH END VSS rppd w=0.5u l=295.11u
+xcdl END VSS cap_cmim w=25.68u l=25.68u
+xmi3p endp END VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi3q ENDB END endp VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi3n ENDB END endn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmi3m endn END VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmi4p fbp ENH VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi4q FASTB ENH fbp VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi4r fbr ENDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi4s FASTB ENDB fbr VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi4n FASTB ENH fbn VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmi4m fbn ENH fbm VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmi4k fbm ENDB fbk VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmi4j fbk ENDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmi5p fastp FASTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi5q FAST FASTB fastp VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmi5n FAST FASTB fastn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmi5m fastn FASTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* reference: IBIAS through its series switch into the master diode
+xms1n IBIAS ENH NREF VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xms1p IBIAS ENB NREF VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xms2 NREF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmb0 NREF NREF VSSB VSS sg13_lv_nmos w=4u l=1u ng=1
+
+* bias rails of the mirror legs, opened while disabled
+xmsh VDDB ENB VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
+xmsf VSSB ENH VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+* pmos master
+xmnp PREF NREF VSSB VSS sg13_lv_nmos w=4u l=1u ng=1
+xmp0 PREF PREF VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
+
+* M1 bias: replica of one finger with its degeneration
+xmpl1 VB1 PREF VDDB VDD sg13_lv_pmos w=5.849u l=1u ng=2
+xmb1 VB1 VB1 sb1 VSS sg13_lv_nmos w=2u l=0.2u ng=1
+xrb1 sb1 VSS VSS rppd w=1u l=14.08u
+xms3 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xri1 VB1 G1 VSS rppd w=0.5u l=3.66u
+xcd1 G1 VSS cap_cmim w=25.68u l=25.68u
+
+* M2 gate: replica of one finger on a 0.25 V drop
+xmpl2 VB2 PREF VDDB VDD sg13_lv_pmos w=17.77u l=1u ng=4
+xmb2 VB2 VB2 xrep VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrx xrep VSS VSS rppd w=1u l=21.46u
+xms4 VB2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xri2 VB2 G2 VSS rppd w=0.5u l=3.66u
+xcd2 G2 VSS cap_cmim w=36.32u l=36.32u
+
+* M12 bias: pmos replica of one finger with its degeneration
+xmnl12 VB12 NREF VSSB VSS sg13_lv_nmos w=4.862u l=1u ng=1
+xmb12 VB12 VB12 sb12 VDD sg13_lv_pmos w=2u l=0.3u ng=1
+xrb12 VDD sb12 VSS rppd w=1u l=40.76u
+xms5 VB12 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xri12 VB12 G12 VSS rppd w=0.5u l=3.66u
+xcd12 G12 VDD cap_cmim w=18.16u l=18.16u
+
+* M4 bias, with the BAND leg
+xmpl4 VB4 PREF VDDB VDD sg13_lv_pmos w=8.973u l=1u ng=2
+xmpl4b pl4b PREF VDDB VDD sg13_lv_pmos w=6.677u l=1u ng=2
+xmsb VB4 BAND pl4b VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmb4 VB4 VB4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xms6 VB4 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* M10 bias
+xmpl10 VB10 PREF VDDB VDD sg13_lv_pmos w=5.326u l=1u ng=2
+xmb10 VB10 VB10 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xms7 VB10 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* M8 bias
+xmpl8 VB8 PREF VDDB VDD sg13_lv_pmos w=14.84u l=1u ng=3
+xmb8 VB8 VB8 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xms8 VB8 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xri8 VB8 G8 VSS rppd w=0.5u l=3.66u
+xcd8 G8 VSS cap_cmim w=18.16u l=18.16u
+
+* cascode gates at the Z replica's level, so that M5 and M11 track Z over the corners
+xric ZR VCAS VSS rppd w=0.5u l=3.66u
+xcdc VCAS VSS cap_cmim w=25.68u l=25.68u
+
+* Z reference: replica of one finger of M7 above its source drop, divided as Z is
+xmplz ZR PREF VDDB VDD sg13_lv_pmos w=17.86u l=1u ng=4
+xmr7 ZR ZR sr7 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xrzr sr7 VSS VSS rppd w=1u l=17.11u
+xms9 ZR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrrt ZR ZREF VSS rppd w=0.5u l=236.03u
+xrrb ZREF VSS VSS rppd w=0.5u l=551.11u
+
+* Z servo: 0.7 of Z through a low-pass against ZREF, driving M6's gate
+xrzs Z ZS VSS rppd w=0.5u l=23.35u
+xrzb ZS VSS VSS rppd w=0.5u l=54.86u
+xczs ZS VSS cap_cmim w=18.16u l=18.16u
+xmsa sd ZS stail VSS sg13_lv_nmos w=8u l=1u ng=2
+xmsb2 VG6 ZREF stail VSS sg13_lv_nmos w=8u l=1u ng=2
+xmla sd sd VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
+xmlb VG6 sd VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
+xmst stail NREF VSSB VSS sg13_lv_nmos w=4u l=1u ng=1
+xcc VG6 VDD cap_cmim w=25.68u l=25.68u
+xms10 VG6 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* input: DC block, M1 with R1, common-gate M2
+xcin RFIN X cap_cmim w=76.5u l=76.5u
+xm1 X G1 s1 VSS sg13_lv_nmos w=240u l=0.2u ng=120
+xr1 s1 VSS VSS rppd w=8u l=0.68u
+xm2 Y G2 X VSS sg13_lv_nmos w=158u l=0.13u ng=79
+
+* M12 into Y
+xm12 Y G12 s12 VDD sg13_lv_pmos w=120u l=0.3u ng=60
+xr12 VDD s12 VSS rppd w=4u l=2.46u
+
+* active inductor: M3 with Rf, M4 and M5, M6 from its own header
+xc3 Z G3 cap_cmim w=25.68u l=25.68u
+xr3 ENH G3 VSS rppd w=0.5u l=19.42u
+xmf3 G3 FASTB ENH VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xm3 VDD G3 s3 VSS sg13_lv_nmos w=94u l=0.13u ng=47
+xrf s3 Y VSS rppd w=4u l=5.12u
+xc4 Y G4 cap_cmim w=25.68u l=25.68u
+xr4 VB4 G4 VSS rppd w=0.5u l=78u
+xmf4 VB4 FAST G4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmf4p VB4 FASTB G4 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xm4 D4 G4 VSS VSS sg13_lv_nmos w=108u l=0.13u ng=54
+xm5 Z VCAS D4 VSS sg13_lv_nmos w=80u l=0.13u ng=40
+xms11 s6 ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=50
+xm6 Z VG6 s6 VDD sg13_lv_pmos w=136u l=0.2u ng=68
+xms12 Z ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* noise-cancelling branch into Z
+xc10 X G10 cap_cmim w=25.68u l=25.68u
+xr10 VB10 G10 VSS rppd w=0.5u l=78u
+xmf10 VB10 FAST G10 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmf10p VB10 FASTB G10 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xm10 D10 G10 VSS VSS sg13_lv_nmos w=94u l=0.13u ng=47
+xm11 Z VCAS D10 VSS sg13_lv_nmos w=24u l=0.13u ng=12
+
+* output follower and DC block
+xm7 VDD Z O VSS sg13_lv_nmos w=118u l=0.13u ng=59
+xm8 O G8 VSS VSS sg13_lv_nmos w=142u l=0.13u ng=71
+xcout O RFOUT cap_cmim w=76.5u l=76.5u
+
+.ends lna
