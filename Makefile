@@ -7,7 +7,7 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings pictures clean review
+.PHONY: all layout netlist signoff test pytest rings pictures clean review lna-op
 
 all: layout netlist signoff
 
@@ -26,6 +26,7 @@ netlist:
 
 signoff: layout
 	signoff run signoff/primitives.toml
+	signoff run signoff/lna.toml
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q
@@ -63,3 +64,10 @@ review:
 	  PDK=ihp-sg13g2 ngspice -b corner_gain.sp > corner_gain_$$1_$$2.out 2>&1 || exit 1; \
 	  grep -E '^(gain_m4|reverse_m2) ' corner_gain_$$1_$$2.out; \
 	done
+
+# operating point of the LNA's signal path at tt, for doc/lna.rst
+lna-op:
+	rm -rf build/lna_op && mkdir -p build/lna_op
+	cp benches/lna_op.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/lna_op/
+	cd build/lna_op && PDK=ihp-sg13g2 ngspice -b lna_op.sp > lna_op.out 2>&1 || { cat lna_op.out; exit 1; }
+	grep -E '^[a-z_0-9]+ += ' build/lna_op/lna_op.out

@@ -1,12 +1,78 @@
 Design review
 =============
 
-The LNA's design in slatik architecture was examined in two reviews before any circuit was drawn. A case that holds is mended in the design or its benches at the cause, and no limit of the specification is eased. A case that concerns a part not built yet is carried as a rule in that part's description and stays on the pending list until the part and its rows exist. The table of the first review, DR1 to DR10, comes with the LNA schematic.
+The LNA's design in slatik architecture was examined in two reviews before any circuit was drawn. A case that holds is mended in the design or its benches at the cause, and no limit of the specification is eased. A case that concerns a part not built yet is carried as a rule in that part's description and stays on the pending list until the part and its rows exist.
+
+First review
+------------
+
+The first review, DR1 to DR10, was made on the plan before the schematic existed. The table gives each case, the fix as it stands in cells/lna.spice and the benches, and the test or run that covers it. Rows of the specification named here are judged by ``signoff run signoff/lna.toml`` at the five corners, and for S21, S11 and NF over 20 mismatch samples at tt, on the schematic until the layout exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 26 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - By KCL at Y, M3 would carry all of M2's current and its gate would need more than VDD at ss and 85 C.
+     - M12 (xm12, with its rppd degeneration xr12) carries about 80 % of M1's current into Y, from an nmos leg of the reference, so M3 runs at 0.28 mA at tt (make lna-op).
+     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and the Y level that the supply bench leaves in its log.
+   * - DR2
+     - high
+     - With M3's gate coupled, Z has no DC operating point, and widening M6 does not move the band.
+     - The Z servo (xmsa, xmsb2 and their pmos mirror) compares 0.7 of Z, through a 38 MHz low-pass, with 0.7 of a replica of M7's gate level (ZREF) and drives M6's gate. BAND switches a second pmos leg into M4's bias (xmpl4b through xmsb).
+     - sp rows s21_b1, s21_b2, s11_b1 and s11_b2 at both BAND settings and every corner. The supply bench prints Z's DC level at both settings (z_b1_v, z_b2_v). Servo settling is inside t_en.
+   * - DR3
+     - medium
+     - Eq. (6) of the study refers noise to an ideally driven input, and misses M1 with R1, M4 and M10.
+     - slatik.sizing.noise holds eq. (6) in its consistent form and the full model with the weight (1 + gm2 Rs)^2 at Y and the missing devices (doc/noise_model.rst). The review's passive figures, F = 1.40 against 1.10, follow only with a noiseless M2 and a noisy 500 ohm load, not with the noiseless load that the review names; with a noiseless load both forms give the same F. tests/test_noise_model.py works the case both ways.
+     - tests/test_noise_model.py: the model against ngspice .noise of a common-gate stage and of the same with M3 and Rf, within 0.02 dB of each.
+   * - DR4
+     - medium
+     - The noise-cancelling branch at 1.0 mA makes the noise worse; cancelling pays only above gm10 = 1/Rs.
+     - M10's current is a sizing variable within the 8 mA total. The first point runs M10 at 0.48 mA at tt, below the 1.5 mA budget, where the exploratory searches that chose the point ended.
+     - The noise study with and without M10 and M11, and with and without Rf, is not run yet (study:noise_contributions in signoff/pending).
+   * - DR5
+     - medium
+     - Disabled at ff, 85 C and 1.26 V, Z floats high, M7 turns on and M8 alone blocks VDD from VSS.
+     - xms12 pulls Z to VSS while EN is low. M6's source hangs from its own header (xms11), the mirror legs from switched rails (VDDB, VSSB), and the EN inverters have two devices in series on each side, so every path from VDD to VSS holds two off devices.
+     - i_off at every corner; ff_hot_high is the worst.
+   * - DR6
+     - high
+     - With EN low the reference current kept flowing, and the row counted VDD alone.
+     - IBIAS passes a transmission gate (xms1n, xms1p) that opens while EN is low, and NREF is pulled to VSS. The benches feed IBIAS from a pmos mirror on its own supply, and the supply bench adds the pin's current to VDD's.
+     - i_off and i_on at every corner.
+   * - DR7
+     - high
+     - mu judges only the ports, and an enable bench that reads the output's amplitude passes an internal oscillation.
+     - The kick bench places 5 fC into Z at both BAND settings and prints ring_db and ring_z_db (the project's row ring_down_z). The enable bench measures only the tone's own Fourier component (slatik.bench.enable).
+     - ring_down and ring_down_z at every corner. tests/test_bench_post.py holds both scripts to growing and decaying sinusoids, limits on both sides and garbled records.
+   * - DR8
+     - medium
+     - The headroom corner was only a crossing after sizing, so a point chosen without it fails there.
+     - ss_cold_low is one of the five locked corners and runs with every other.
+     - Every signoff run. The 50 mV saturation margin is not built yet (check:saturation_margin, with the corner optimiser).
+   * - DR9
+     - medium
+     - At L = 0.13 um the input resistance grows with ZY, and the plan's first point maximised ZY.
+     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of the plan, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). The model with the kit device at 2 mA gives about 66 ohm at ZY = 500 ohm, about -16 dB, and not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
+     - s11_b1 and s11_b2 at every corner and over mismatch. tests/test_noise_model.py holds the model to .sp of a common-gate stage at ZY = 300 and 500 ohm within 1 %.
+   * - DR10
+     - medium
+     - ngspice makes source noise at the circuit temperature, so a .sp figure read against .noise at the same temperature cannot see the error at 85 C.
+     - The noise bench sets the source resistor to 290 K by dtemp (a resistor's temp= adds to the circuit temperature in ngspice 45). The sp bench converts its figure with F290 = 1 + (F - 1) T / 290 K and prints it as nf_sp_b1_db and nf_sp_b2_db.
+     - tests/test_lna_benches.py: the noise bench against the converted .sp figure on the LNA at tt and ss_hot_low within 0.1 dB, and both benches on a 50 ohm series resistor and a 6 dB pad against the hand figures 1 + T / 290 K and 1 + 3 T / 290 K at three corners.
+
 
 Second review
 -------------
 
-The cases of the second review were found by reading the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold. The LNA is not built yet, so both are carried as rules in its description (LNA, sections Low-frequency loop and Kick bench) and remain pending.
+The cases of the second review were found by reading the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold, and both are carried as rules in the LNA description (sections Low-frequency loop and Kick bench). The status column says how far the schematic keeps them.
 
 .. list-table::
    :header-rows: 1
@@ -23,18 +89,18 @@ The cases of the second review were found by reading the architecture and the LN
      - The M4 and M3 gate couplings and the Z servo are three high-pass sections inside the gyrator loop Y, M4, Z, M3, whose gain above their corners is T = gm4 RZ, about 15. Three equal sections are stable only below T = 8, so at 30 ns each the loop oscillates near 2.5 MHz. The couplings alone settle with (1 + T) 30 ns = 480 ns, not the budgeted 30 ns.
      - Holds. T = 15 grows with a time constant of 0.594 us at 2.45 MHz, the boundary is T = 8.00, and the couplings alone decay with 480 ns. Staggering the sections to 10, 25 and 30 ns leaves -11 degrees of margin. With the gain below 20 MHz also limited to T/15, the margin is 67 degrees at BAND low and 47 degrees at BAND high, where gm4 is 1.76 times larger, and the loop settles to 10% in 97 and 161 ns.
      - The couplings, the Z servo and the gyrator are designed as one loop with at least 45 degrees of phase margin at every corner and both BAND settings. Settling from EN is budgeted from the closed-loop poles.
-     - not built yet
+     - partly built: the fast start and the staggered couplings are in cells/lna.spice; the loop-margin check is not built (check:loop_margin), and t_en misses at ss_hot_low
    * - 2
      - slatik architecture, LNA, Benches and figures (kick, enable, sp), and the ring_down row of the specification
      - The 8.8 pF output DC block into 50 ohm passes a 2.5 MHz oscillation at Z 36 dB less than the follower passes the fast kick, so ring_db passes a sustained oscillation as large as the kick. The 50 ns wait is an eighth of its period. The .op, .sp and .noise runs linearise about the operating point, mu starts at 100 MHz, and the enable bench keeps only the tone's component, so no other row is sure to fail. The kick bench names no BAND setting.
      - Holds. The output reads -38.7 dB at 50 ns and -36.0 dB over the following period, and the oscillation at Z must be 6.3 times the kick's peak to fail the row. The 100 ps pulse seeds the slow loop 34 to 46 dB below its fast peak at Z, so at T = 8.5 a loop that still grows stays 43 dB below that peak after 5 us.
      - The kick bench keeps ring_db and also follows Z for 5 us after the pulse at both BAND settings. It fails unless Z's deviation over the last microsecond is at least 20 dB below its deviation between 50 ns and 1 us.
-     - not built yet
+     - built: benches/lna_kick.sp prints ring_db and ring_z_db at both BAND settings, and ring_down_z is the project's row; Z is labelled on metal once the layout exists
 
 Review of the change
 --------------------
 
-The rules that the second review added to the LNA description were examined as a change to slatik architecture by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The LNA is not built, so each stays open with the rows it bears on (t_en and ring_down) in signoff/pending.
+The rules that the second review added to the LNA description were examined as a change to slatik architecture by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The status column says how far the schematic keeps each amended rule. t_en misses on the schematic and stands in signoff/pending with the loop-margin check.
 
 .. list-table::
    :header-rows: 1
@@ -51,25 +117,25 @@ The rules that the second review added to the LNA description were examined as a
      - Enable time at BAND high. The loop's slow pole goes as RC (1 + T). At ss_cold_low the wcs passives and the cold rppd make every RC product 1.196 times longer, and gm4 over M6's output conductance rises from 35 to 38. The staggered example's 161 ns at BAND high then becomes 161 ns x 1.196 x (1 + 28.7) / (1 + 26.4) = 209 ns for the loop alone (a hand calculation from the study figures), beyond the 200 ns row before EN logic and bias start-up are counted. Settling to 10% is also not settling to 1 dB.
      - corner_gain.sp gives gm4/gds6 of 35.2, 29.5, 38.3, 38.9 and 31.6 at tt, ss_hot_low, ss_cold_low, ff_cold_high and ff_hot_high. gyrator_loop.sp gives 97 and 161 ns at tt for the two BAND settings.
      - The slow pole is budgeted at ss_cold_low, BAND high, wcs. For a fixed interval after EN rises the coupling bias resistors are bypassed and the servo runs fast, so the loop starts near its operating point. Settling is judged to 1 dB.
-     - not built yet
+     - partly built: the fast start is built and the servo keeps its own time constant; t_en misses at ss_hot_low (210.9 ns)
    * - C2
      - high
      - The loop leaves out M10. Y reaches X through M2's output conductance, and X drives Z through M10's coupling and M10 with the same sign as M4. With the cancellation condition at low frequency, gm10 is 4 to 8 times gm4, so the M10 path adds 5 to 11 to T and a fourth high-pass section.
      - corner_gain.sp gives M2's reverse transfer as 0.078 to 0.113 over the five corners. m10_path.sp, with the M4 path at 26.4 and sections of 0.5, 30 and 30 ns, gives 50.5 degrees at 13.8 MHz without the M10 path, 10.7 degrees at 3.7 MHz with 5 from it and -3.4 degrees at 3.0 MHz with 8.
      - T is (gm4 + A gm10) RZ, and M10's coupling is one of the staggered sections.
-     - not built yet
+     - partly built: M10's coupling has 40 kohm, as M4's, against 10 kohm for M3; the margin with the M10 path is not measured yet (check:loop_margin)
    * - C3
      - medium
      - The margin cannot be measured as written. Three loops share Z (through M4, through M10 and the servo's own loop), so a margin read at M4's gate hides the M10 path. The rule named no frequency range, although the loop also crosses unity near the band, and the crossings outside CI did not judge it.
      - Worked by reasoning from C2; no separate deck.
      - Break at Z and again at the servo output with the gyrator closed, inject voltage and current at each break, judge below 100 MHz, and run the check at the crossings too.
-     - not built yet
+     - not built yet (check:loop_margin)
    * - C4
      - low
      - Kick bench details. The change did not say which figure fails when Z does not decay, Z is no pin and so has no name in an extracted netlist, a fast ring at Z with a Q above about 80 can set the reference and hide a slow loop, and the seeding figure of 50 dB did not match the deck.
      - kick_floor.sp, with the kit's M4, leaves the slow deviation 174 dB down after 5 us when the loop is stable, so the figure is not limited by ngspice's tolerance. z_follow.sp gives 34 to 46 dB for the seeding.
      - The bench prints ring_db as the specification defines it and ring_z_db for the project's own row ring_down_z. Z is labelled on metal. The probe on Z goes through an ideal 50 MHz low-pass. The seeding figure reads 34 to 46 dB.
-     - not built yet
+     - built, but for the label on Z, which comes with the layout
 
 The reviewer found no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
 

@@ -2,7 +2,7 @@
 
 slatik is a Python library of layout primitives for the low-voltage CMOS devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos), drawn with klayout.db around the kit's SG13_dev PCells, and the analog blocks built from them. The first block is an inductorless tunable LNA for 1.80 to 1.88 GHz and 2.40 to 2.48 GHz; the next release adds a 3-bit flash ADC for the receiver's RSSI detector.
 
-This release holds the primitive library and its catalogue:
+This release holds the primitive library and its catalogue, and the LNA's schematic with its benches. The LNA has no layout yet, so its sign-off holds the schematic to the specification (doc/lna.rst).
 
 | Primitive | Function | Contents |
 |---|---|---|
@@ -19,14 +19,14 @@ Every primitive takes a `klayout.db.Layout` and its parameters in um, creates on
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python packages are installed into `build/venv` from requirements.txt.
 
-    make          # builds every layout and netlist and runs the sign-off
+    make          # builds every layout and netlist and runs the sign-off of the catalogue and the LNA
     make test     # runs pytest, the guard-ring check and every signoff run that CI runs
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. Its configuration for the catalogue is signoff/primitives.toml, which includes the locked specification signoff/primitives.limits.toml. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. That list also names every cell, row and fault of the specification that is not built yet. No release is cut while it holds a row.
+`signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. Its configuration for the catalogue is signoff/primitives.toml, which includes the locked specification signoff/primitives.limits.toml, and for the LNA signoff/lna.toml, which includes signoff/lna.limits.toml. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. That list also names every cell, row and fault of the specification that is not built yet. No release is cut while it holds a row.
 
 ## Repository
 
@@ -35,13 +35,15 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/layout/ | primitives and the finger-row builder they share |
 | slatik/netlist.py | reader for the subcircuits in cells/ |
 | slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
+| slatik/sizing/ | the LNA's noise model and input resistance (doc/noise_model.rst) |
+| slatik/bench/ | post-processing of the LNA's enable and kick benches, run by signoff after each run of the deck |
 | slatik/check/ | the guard-ring check of the layout (`make rings`) |
-| cells/ | hand-written schematics, one subcircuit a cell, and the source of the catalogue's device sizes |
+| cells/ | hand-written schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
-| benches/ | ngspice decks of the RF benches and of the passive cells' values |
+| benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick) |
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
 | tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
-| doc/ | the primitive manual, the design review and the LNA description |
+| doc/ | the primitive manual, the LNA description, the noise model and the design review |
 
 No Python package named in the specification was replaced.
