@@ -22,7 +22,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLa
     make          # builds every layout and netlist and runs the sign-off of the catalogue and the LNA
     make test     # runs pytest, the guard-ring check and every signoff run that CI runs
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, and `make lna-op` prints the LNA's operating point at tt (doc/lna.rst).
 
 ## Sign-off
 
