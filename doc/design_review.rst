@@ -6,7 +6,7 @@ The LNA's design in slatik architecture was examined in two reviews before any c
 First review
 ------------
 
-The first review, DR1 to DR10, was made on the plan before the schematic existed. The table gives each case, the fix as it stands in cells/lna.spice and the benches, and the test or run that covers it. Rows of the specification named here are judged by ``signoff run signoff/lna.toml`` at the five corners, and for S21, S11 and NF over 20 mismatch samples at tt, on the schematic until the layout exists.
+The first review, DR1 to DR10, was made on slatik architecture before the schematic existed. The table gives each case, the fix as it stands in cells/lna.spice and the benches, and the test or run that covers it. Rows of the specification named here are judged by ``signoff run signoff/lna.toml`` at the five corners, and for S21, S11 and NF over 20 mismatch samples at tt, on the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,8 @@ The first review, DR1 to DR10, was made on the plan before the schematic existed
      - Every signoff run. The 50 mV saturation margin is not built yet (check:saturation_margin, with the corner optimiser).
    * - DR9
      - medium
-     - At L = 0.13 um the input resistance grows with ZY, and the plan's first point maximised ZY.
-     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of the plan, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). The model with the kit device at 2 mA gives about 66 ohm at ZY = 500 ohm, about -16 dB, and not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
+     - At L = 0.13 um the input resistance grows with ZY, and the first point of slatik architecture maximised ZY.
+     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of slatik architecture, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). The model with the kit device at 2 mA gives about 66 ohm at ZY = 500 ohm, about -16 dB, and not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
      - s11_b1 and s11_b2 at every corner and over mismatch. tests/test_noise_model.py holds the model to .sp of a common-gate stage at ZY = 300 and 500 ohm within 1 %.
    * - DR10
      - medium

@@ -1,6 +1,5 @@
 """The LNA's branch currents at tt (benches/lna_op.sp) against the mirror ratios of cells/lna.spice, and KCL at Y and Z."""
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from slatik.netlist import read_subcircuit
-from tests.figures import ROOT
+from tests.figures import ROOT, read_printed
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -32,16 +31,6 @@ def ratio_current(lna, leg, device, replica):
     share = lna.instance(leg).length_um("w") / master.length_um("w")
     fingers = int(lna.instance(device).params["ng"]) / int(lna.instance(replica).params["ng"])
     return REFERENCE * share * fingers
-
-
-def read_printed(text, names):
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise ValueError(f"ngspice printed {name} {len(matches)} times")
-        found[name] = float(matches[0])
-    return found
 
 
 @pytest.fixture(scope="module")

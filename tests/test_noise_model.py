@@ -11,6 +11,7 @@ from slatik.sizing.noise import (
     BOLTZMANN, ROOM, T0, Device, Lna, decibels, degenerated_noise, eq3_output_noise, eq4_gain,
     eq6_noise, eq6_printed, first_point, input_resistance, noise_factor, s11_db,
 )
+from tests.figures import read_printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "noise"
@@ -342,23 +343,6 @@ def test_degenerated_noise_without_resistor():
 
 
 # against ngspice .noise
-
-def read_printed(text, names):
-    """Values that an ngspice print line gives as NAME = VALUE."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise ValueError(f"ngspice printed {name} {len(matches)} times")
-        try:
-            value = float(matches[0])
-        except ValueError:
-            raise ValueError(f"cannot read {name} = {matches[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"cannot read {name} = {matches[0]!r}")
-        found[name] = value
-    return found
-
 
 def run_ngspice(deck, folder, names, extra=None):
     if not SPICEINIT.is_file():
