@@ -2,7 +2,7 @@
 
 .subckt lna RFIN RFOUT EN BAND IBIAS VDD VSS
 
-* enable and band logic, two devices in series on each side
+* enable logic, two devices in series on each side
 xmi1p enbm EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmi1q ENB EN enbm VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmi1n ENB EN enbn VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -54,7 +54,7 @@ xms3 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xri1 VB1 G1 VSS rppd w=0.5u l=3.66u
 xcd1 G1 VSS cap_cmim w=25.68u l=25.68u
 
-* M2 gate: replica of one finger on a 0.25 V drop
+* M2 gate: replica of two fingers on a 0.25 V drop
 xmpl2 VB2 PREF VDDB VDD sg13_lv_pmos w=17.77u l=1u ng=4
 xmb2 VB2 VB2 xrep VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xrx xrep VSS VSS rppd w=1u l=21.46u
@@ -93,7 +93,7 @@ xcd8 G8 VSS cap_cmim w=18.16u l=18.16u
 xric ZR VCAS VSS rppd w=0.5u l=3.66u
 xcdc VCAS VSS cap_cmim w=25.68u l=25.68u
 
-* Z reference: replica of one finger of M7 above its source drop, divided as Z is
+* Z reference: replica of one finger of M7 on a 0.2 V drop, divided as Z is
 xmplz ZR PREF VDDB VDD sg13_lv_pmos w=17.86u l=1u ng=4
 xmr7 ZR ZR sr7 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrzr sr7 VSS VSS rppd w=1u l=17.11u
