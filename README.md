@@ -38,7 +38,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/sizing/ | the LNA's noise model and input resistance (doc/noise_model.rst) |
 | slatik/bench/ | post-processing of the LNA's enable and kick benches, run by signoff after each run of the deck |
 | slatik/check/ | the guard-ring check of the layout (`make rings`) |
-| cells/ | hand-written schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA |
+| cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose first-point sizes came from exploratory searches (doc/lna.rst) |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
 | benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick) |
