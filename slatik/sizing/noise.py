@@ -1,4 +1,5 @@
-"""Noise and input match of the LNA's common-gate input and active-inductor load."""
+"""Noise and input match of the LNA: common-gate input, active-inductor load, cancelling branch and follower."""
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -12,7 +13,7 @@ def _number(name, value, least=0.0, inclusive=True):
         raise ValueError(f"{name} must be a number, not {value!r}")
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, not {value!r}")
-    if value < least or (value == least and not inclusive):
+    if least is not None and (value < least or (value == least and not inclusive)):
         sign = ">=" if inclusive else ">"
         raise ValueError(f"{name} must be {sign} {least}, not {value!r}")
     return float(value)
@@ -24,16 +25,33 @@ def _positive(name, value):
 
 @dataclass(frozen=True)
 class Device:
-    """One MOSFET at its operating point: gm, gmb and gds in S, and gamma with sid = 4 k T gamma gm."""
+    """One MOSFET at its operating point, its bulk on an AC ground.
+
+    gm, gmb and gds in S, and gamma with the drain noise 4 k T gamma gm. The capacitances (F) are
+    the operating point's in the simulator's sense, with overlap and junction parts added: cxx is
+    the charge at terminal x per volt at x, and cxy the charge at x per volt at y, negated. A
+    terminal's current is then j w (cxx vx - sum of cxy vy).
+    """
     gm: float
     gmb: float
     gds: float
     gamma: float
+    cdd: float = 0.0
+    cdg: float = 0.0
+    cds: float = 0.0
+    cgd: float = 0.0
+    cgg: float = 0.0
+    cgs: float = 0.0
+    csd: float = 0.0
+    csg: float = 0.0
+    css: float = 0.0
 
     def __post_init__(self):
         _positive("gm", self.gm)
-        for name in ("gmb", "gds", "gamma"):
+        for name in ("gmb", "gds", "gamma", "cdd", "cgg", "css"):
             _number(name, getattr(self, name))
+        for name in ("cdg", "cds", "cgd", "cgs", "csd", "csg"):
+            _number(name, getattr(self, name), least=None)
 
     @property
     def effective(self):
@@ -45,11 +63,7 @@ class Device:
 
 
 def degenerated_noise(device, resistance, temperature):
-    """Drain noise current (A^2/Hz) of a device with a resistor at its source, drain shorted.
-
-    The same expression holds for the current that a follower delivers through a
-    series resistor at its source into a shorted node.
-    """
+    """Drain noise currents (A^2/Hz) of the channel and of a resistor at the source, drain shorted, at DC."""
     loop = 1 + device.effective * resistance
     channel = device.channel(temperature) / loop ** 2
     resistor = 4 * BOLTZMANN * temperature * resistance * device.effective ** 2 / loop ** 2
@@ -105,18 +119,164 @@ def input_resistance(m2, zy):
     return (1 + m2.gds * zy) / m2.effective
 
 
-def s11_db(rin, rs=50.0):
-    rin, rs = _positive("rin", rin), _positive("rs", rs)
-    reflection = abs(rin - rs) / (rin + rs)
+def reflection_db(impedance, rs=50.0):
+    rs = _positive("rs", rs)
+    if not isinstance(impedance, (int, float, complex)) or isinstance(impedance, bool) or not cmath.isfinite(impedance):
+        raise ValueError(f"impedance must be a finite number, not {impedance!r}")
+    if impedance.real <= 0 and impedance + rs == 0:
+        raise ValueError(f"impedance {impedance!r} has no reflection against {rs} ohm")
+    reflection = abs(impedance - rs) / abs(impedance + rs)
     return -math.inf if reflection == 0 else 20 * math.log10(reflection)
+
+
+def s11_db(rin, rs=50.0):
+    return reflection_db(_positive("rin", rin), rs)
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting, complex."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise ValueError("the network is singular: a node has no path to ground")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            if factor:
+                rows[row] = [value - factor * lead for value, lead in zip(rows[row], rows[column])]
+    result = [0j] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][column] * result[column] for column in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+class _Network:
+    """Nodal equations at one frequency: rows sum the currents that leave a node, ground is None."""
+
+    def __init__(self, omega, temperature):
+        self.omega = omega
+        self.temperature = temperature
+        self.index = {}
+        self.entries = {}
+        self.held = []
+        self.sources = []
+
+    def node(self, name):
+        if name is None:
+            return None
+        if name not in self.index:
+            self.index[name] = len(self.index)
+        return self.index[name]
+
+    def _add(self, row, column, value):
+        row, column = self.node(row), self.node(column)
+        if row is not None and column is not None and value != 0:
+            self.entries[row, column] = self.entries.get((row, column), 0) + value
+
+    def admittance(self, first, second, value):
+        self._add(first, first, value)
+        self._add(second, second, value)
+        self._add(first, second, -value)
+        self._add(second, first, -value)
+
+    def capacitor(self, first, second, capacitance):
+        self.admittance(first, second, 1j * self.omega * capacitance)
+
+    def resistor(self, name, first, second, resistance, noisy=True):
+        self.admittance(first, second, 1 / resistance)
+        if noisy:
+            self.sources.append((name, 4 * BOLTZMANN * self.temperature / resistance, {first: 1.0, second: -1.0}))
+
+    def transconductance(self, leaving, entering, plus, minus, value):
+        """A current value (v_plus - v_minus) from node leaving through the element into node entering."""
+        for row, sign in ((leaving, 1), (entering, -1)):
+            self._add(row, plus, sign * value)
+            self._add(row, minus, -sign * value)
+
+    def device(self, name, device, drain, gate, source):
+        for node in (drain, gate, source):
+            self.node(node)
+        self.transconductance(drain, source, gate, source, device.gm)
+        self.transconductance(drain, source, None, source, device.gmb)
+        self.admittance(drain, source, device.gds)
+        terminals = {"d": drain, "g": gate, "s": source}
+        for row, row_node in terminals.items():
+            for column, column_node in terminals.items():
+                value = getattr(device, f"c{row}{column}")
+                self._add(row_node, column_node, 1j * self.omega * (value if row == column else -value))
+        # the channel's noise current flows from drain to source inside the device
+        self.sources.append((name, device.channel(self.temperature), {drain: 1.0, source: -1.0}))
+
+    def hold(self, name):
+        """Holds a node at 0 V; the current it then takes is an unknown."""
+        self.node(name)
+        self.held.append(name)
+
+    def _matrix(self):
+        size = len(self.index) + len(self.held)
+        matrix = [[0j] * size for _ in range(size)]
+        for (row, column), value in self.entries.items():
+            matrix[row][column] += value
+        for number, name in enumerate(self.held):
+            extra, node = len(self.index) + number, self.index[name]
+            matrix[node][extra] += 1
+            matrix[extra][node] += 1
+        return matrix
+
+    def vector(self, injection):
+        result = [0j] * (len(self.index) + len(self.held))
+        for name, value in injection.items():
+            if name is not None:
+                result[self.index[name]] += value
+        return result
+
+    def solve(self, injection):
+        """Node voltages, then the held nodes' currents, for currents forced into nodes."""
+        return _solve(self._matrix(), self.vector(injection))
+
+    def response(self, pick):
+        """Weights w such that the picked unknown is the sum of w times the forced currents."""
+        matrix = self._matrix()
+        transposed = [list(column) for column in zip(*matrix)]
+        target = [0j] * len(matrix)
+        target[pick] = 1.0
+        return _solve(transposed, target)
+
+
+@dataclass(frozen=True)
+class Line:
+    """A bias line at a gate: a resistor to its low-impedance source and a capacitor to AC ground."""
+    resistance: float | None
+    capacitance: float
+
+    def __post_init__(self):
+        if self.resistance is not None:
+            _positive("resistance", self.resistance)
+        _number("capacitance", self.capacitance)
+
+
+DEVICES = ("m1", "m3", "m12", "m4", "m10", "m5", "m11", "m6", "header", "m7", "m8")
+LINES = ("g1", "g2", "g12", "cas", "g6", "g8")
+# element, the part it needs
+NEEDS = {
+    "r1": "m1", "rf": "m3", "r12": "m12", "m10": "m4", "m5": "m4", "m11": "m10", "c4": "m4", "c10": "m10",
+    "c3": "m6", "m6": "m4", "header": "m6", "sense": "m6", "m7": "m6", "m8": "m7", "cout": "m7",
+    "r3": "c3", "r4": "c4", "r10": "c10", "g1": "m1", "g12": "m12", "g6": "m6", "g8": "m8",
+}
 
 
 @dataclass(frozen=True)
 class Lna:
-    """Noise network of the input stage: every impedance real, devices and resistors at temperature.
+    """Small-signal noise network of the LNA at one frequency, devices and resistors at temperature.
 
-    A device left as None is absent; m1 None is an ideal current sink at X. The load
-    is a resistor from Y to a supply, noiseless when load_noisy is False.
+    The main nodes are X (M2's source), Y (M2's drain), Z (the drain of the M4 and M10 cascodes) and
+    O (the follower's source). A part left as None is absent: m1 None is an ideal current sink, a
+    coupling capacitor None a direct connection to the gate, a line None a gate held at AC ground,
+    and m6 None holds Z, whose current is then the output. Without m4 the output is Y. The load is
+    a resistor from Y to a supply, noiseless when load_noisy is False. frequency 0 is DC.
     """
     m2: Device
     rs: float = 50.0
@@ -131,112 +291,206 @@ class Lna:
     load_noisy: bool = True
     m4: Device | None = None
     m10: Device | None = None
+    frequency: float = 0.0
+    cin: float | None = None
+    cx: float = 0.0
+    cy: float = 0.0
+    cz: float = 0.0
+    c3: float | None = None
+    r3: float | None = None
+    c4: float | None = None
+    r4: float | None = None
+    c10: float | None = None
+    r10: float | None = None
+    m5: Device | None = None
+    m11: Device | None = None
+    m6: Device | None = None
+    header: Device | None = None
+    sense: float | None = None
+    m7: Device | None = None
+    m8: Device | None = None
+    cout: float | None = None
+    rl: float = 50.0
+    g1: Line | None = None
+    g2: Line | None = None
+    g12: Line | None = None
+    cas: Line | None = None
+    g6: Line | None = None
+    g8: Line | None = None
 
     def __post_init__(self):
         if not isinstance(self.m2, Device):
             raise ValueError(f"m2 must be a Device, not {self.m2!r}")
-        for name in ("m1", "m3", "m12", "m4", "m10"):
+        for name in DEVICES:
             value = getattr(self, name)
             if value is not None and not isinstance(value, Device):
                 raise ValueError(f"{name} must be a Device or None, not {value!r}")
+        for name in LINES:
+            value = getattr(self, name)
+            if value is not None and not isinstance(value, Line):
+                raise ValueError(f"{name} must be a Line or None, not {value!r}")
         _positive("rs", self.rs)
         _positive("temperature", self.temperature)
-        for name, device in (("r1", "m1"), ("rf", "m3"), ("r12", "m12")):
+        _number("frequency", self.frequency)
+        _positive("rl", self.rl)
+        for name in ("r1", "rf", "r12", "cx", "cy", "cz"):
             _number(name, getattr(self, name))
-            if getattr(self, name) > 0 and getattr(self, device) is None:
-                raise ValueError(f"{name} is given without {device}")
-        if self.load is not None:
-            _positive("load", self.load)
+        for name in ("load", "cin", "c3", "r3", "c4", "r4", "c10", "r10", "sense", "cout"):
+            if getattr(self, name) is not None:
+                _positive(name, getattr(self, name))
         if not isinstance(self.load_noisy, bool):
             raise ValueError(f"load_noisy must be True or False, not {self.load_noisy!r}")
-        if self.m10 is not None and self.m4 is None:
-            raise ValueError("m10 is given without m4, whose drain it joins")
-        if self.load_conductance() == 0 and self.m2.gds == 0:
+        for name, needed in NEEDS.items():
+            value = getattr(self, name)
+            given = value > 0 if name in ("r1", "rf", "r12") else value is not None
+            if given and getattr(self, needed) is None:
+                raise ValueError(f"{name} is given without {needed}")
+        if self.c3 is not None and self.m3 is None:
+            raise ValueError("c3 is given without m3, whose gate it drives")
+        if self.cas is not None and self.m5 is None and self.m11 is None:
+            raise ValueError("cas is given without m5 or m11, whose gates it feeds")
+        if self.frequency == 0:
+            for name in ("cin", "c3", "c4", "c10", "cout"):
+                if getattr(self, name) is not None:
+                    raise ValueError(f"{name} blocks DC, so the model needs a frequency above zero")
+        if self._dc_load_y() == 0 and self.m2.gds == 0:
             raise ValueError("node Y has no load and M2 no output conductance")
 
-    def load_conductance(self):
-        """1/ZY, the conductance at Y seen from M2's drain with M2 excluded and M3's gate held."""
-        total = 0.0
-        if self.load is not None:
-            total += 1 / self.load
-        if self.m3 is not None:
-            total += self.m3.effective / (1 + self.m3.effective * self.rf)
-        if self.m12 is not None:
-            total += self.m12.gds / (1 + self.m12.effective * self.r12)
+    @property
+    def omega(self):
+        return 2 * math.pi * self.frequency
+
+    def _dc_load_y(self):
+        total = 0.0 if self.load is None else 1 / self.load
+        for device in (self.m3, self.m12):
+            if device is not None:
+                total += device.effective + device.gds
         return total
 
-    @property
-    def zy(self):
-        conductance = self.load_conductance()
-        return math.inf if conductance == 0 else 1 / conductance
+    # network
 
-    def _shunt_x(self):
-        if self.m1 is None:
-            return 0.0
-        return self.m1.gds / (1 + self.m1.effective * self.r1)
+    def _network(self, source=True, exclude=(), hold=()):
+        """The LNA's network; exclude names parts left out, hold names nodes held at 0 V."""
+        net = _Network(self.omega, self.temperature)
+        for node in ("x", "y"):
+            net.node(node)
 
-    def input_resistance(self):
-        """M2's input resistance in parallel with M1's output resistance."""
-        yy = self.load_conductance()
-        total = self.m2.effective * yy / (yy + self.m2.gds) + self._shunt_x()
-        return math.inf if total == 0 else 1 / total
+        def gate(name, line):
+            if line is None:
+                return None
+            if line.resistance is not None:
+                net.resistor(f"line_{name}", name, None, line.resistance)
+            net.capacitor(name, None, line.capacitance)
+            return name
 
-    def _nodes(self, into_x, into_y):
-        """Voltages at X and Y for currents forced into them, the source shorted."""
-        m2 = self.m2
-        gx = 1 / self.rs + self._shunt_x()
-        yy = self.load_conductance()
-        across = m2.effective
-        det = (gx + across) * (yy + m2.gds) - m2.gds * across
-        vx = (into_x * (yy + m2.gds) + m2.gds * into_y) / det
-        vy = ((gx + across) * into_y + across * into_x) / det
-        return vx, vy
+        if source:
+            if self.cin is None:
+                net.resistor("rs", "x", None, self.rs, noisy=False)
+            else:
+                net.resistor("rs", "in", None, self.rs, noisy=False)
+                net.capacitor("in", "x", self.cin)
+        if "m2" not in exclude:
+            net.device("m2", self.m2, "y", gate("g2", self.g2), "x")
+        net.capacitor("x", None, self.cx)
+        net.capacitor("y", None, self.cy)
+        if self.m1 is not None and "m1" not in exclude:
+            source1 = "s1" if self.r1 > 0 else None
+            net.device("m1", self.m1, "x", gate("g1", self.g1), source1)
+            if source1:
+                net.resistor("r1", source1, None, self.r1)
+        if self.m12 is not None and "m12" not in exclude:
+            source12 = "s12" if self.r12 > 0 else None
+            net.device("m12", self.m12, "y", gate("g12", self.g12), source12)
+            if source12:
+                net.resistor("r12", source12, None, self.r12)
+        if self.load is not None and "load" not in exclude:
+            net.resistor("load", "y", None, self.load, noisy=self.load_noisy)
 
-    def _output(self, vx, vy):
-        # output sensed as the current into Z, or as vy without M4
-        # the gyrator loop and the resistance at Z scale signal and every noise current alike,
-        # so they cancel. assumed: M3's gate is held while ZY is taken, M10's current does not
-        # return to Y through M3, and M4's and M10's own noise enters Z directly.
-        if self.m4 is None:
-            return vy
-        gm10 = self.m10.gm if self.m10 is not None else 0.0
-        return self.m4.gm * vy + gm10 * vx
+        z = "z"
+        if self.m6 is None and self.m4 is not None:
+            net.hold(z)
+        if self.m3 is not None and "m3" not in exclude:
+            gate3 = None
+            if self.c3 is not None:
+                gate3 = "g3"
+                net.capacitor(z, gate3, self.c3)
+                if self.r3 is not None:
+                    net.resistor("r3", gate3, None, self.r3)
+            source3 = "s3" if self.rf > 0 else "y"
+            net.device("m3", self.m3, None, gate3, source3)
+            if self.rf > 0:
+                net.resistor("rf", source3, "y", self.rf)
+        cascode = gate("cas", self.cas)
+        for lower, upper, drive, coupling, bias, drain in (
+                ("m4", "m5", "y", self.c4, self.r4, "d4"), ("m10", "m11", "x", self.c10, self.r10, "d10")):
+            device = getattr(self, lower)
+            if device is None or lower in exclude:
+                continue
+            drain_node = drain if getattr(self, upper) is not None else z
+            gate_node = drive
+            if coupling is not None:
+                gate_node = f"g{lower[1:]}"
+                net.capacitor(drive, gate_node, coupling)
+                if bias is not None:
+                    net.resistor(f"r{lower[1:]}", gate_node, None, bias)
+            net.device(lower, device, drain_node, gate_node, None)
+            if getattr(self, upper) is not None:
+                net.device(upper, getattr(self, upper), z, cascode, drain)
+        if self.m6 is not None:
+            source6 = "s6" if self.header is not None else None
+            net.device("m6", self.m6, z, gate("g6", self.g6), source6)
+            if self.header is not None:
+                net.device("header", self.header, source6, None, None)
+            if self.sense is not None:
+                net.resistor("sense", z, None, self.sense)
+            net.capacitor(z, None, self.cz)
+        if self.m7 is not None and "m7" not in exclude:
+            net.device("m7", self.m7, None, z, "o")
+            if self.m8 is not None:
+                net.device("m8", self.m8, "o", gate("g8", self.g8), None)
+            if self.cout is None:
+                net.resistor("rl", "o", None, self.rl, noisy=False)
+            else:
+                net.capacitor("o", "out", self.cout)
+                net.resistor("rl", "out", None, self.rl, noisy=False)
+        for node in hold:
+            if node in net.index and node not in net.held:
+                net.hold(node)
+        return net
+
+    def _output(self, net):
+        if self.m7 is not None:
+            return net.index["out" if self.cout is not None else "o"]
+        if self.m6 is not None:
+            return net.index["z"]
+        if self.m4 is not None:
+            return len(net.index) + net.held.index("z")
+        return net.index["y"]
+
+    def _signal_injection(self):
+        return {"in" if self.cin is not None else "x": 1 / self.rs}
+
+    def _weights(self):
+        net = self._network()
+        weights = net.response(self._output(net))
+        signal = sum(weight * value for weight, value in zip(weights, net.vector(self._signal_injection())))
+        if signal == 0:
+            raise ValueError("the signal does not reach the output")
+        return net, weights, signal
 
     def terms(self):
         """Each source's noise referred in series with the 50 ohm source, in V^2/Hz."""
-        temperature = self.temperature
-        signal = self._output(*self._nodes(1 / self.rs, 0.0))
-
-        def referred(into_x, into_y):
-            return (self._output(*self._nodes(into_x, into_y)) / signal) ** 2
-
-        at_x = referred(1.0, 0.0)
-        at_y = referred(0.0, 1.0)
-        found = {"m2": self.m2.channel(temperature) * referred(1.0, -1.0)}
-        if self.m1 is not None:
-            channel, resistor = degenerated_noise(self.m1, self.r1, temperature)
-            found["m1"] = channel * at_x
-            found["r1"] = resistor * at_x
-        if self.m3 is not None:
-            channel, resistor = degenerated_noise(self.m3, self.rf, temperature)
-            found["m3"] = channel * at_y
-            found["rf"] = resistor * at_y
-        if self.m12 is not None:
-            channel, resistor = degenerated_noise(self.m12, self.r12, temperature)
-            found["m12"] = channel * at_y
-            found["r12"] = resistor * at_y
-        if self.load is not None and self.load_noisy:
-            found["load"] = 4 * BOLTZMANN * temperature / self.load * at_y
-        if self.m4 is not None:
-            found["m4"] = self.m4.channel(temperature) / signal ** 2
-        if self.m10 is not None:
-            found["m10"] = self.m10.channel(temperature) / signal ** 2
+        net, weights, signal = self._weights()
+        found = {}
+        for name, density, injection in net.sources:
+            reach = sum(weight * value for weight, value in zip(weights, net.vector(injection)))
+            found[name] = found.get(name, 0.0) + density * abs(reach / signal) ** 2
         return found
 
     def weight_y(self):
         """Factor from a noise current at Y to its input noise, over 1/gm2^2: (1 + gm2 Rs)^2 in the simple case."""
-        signal = self._output(*self._nodes(1 / self.rs, 0.0))
-        return (self._output(*self._nodes(0.0, 1.0)) / signal) ** 2 * self.m2.gm ** 2
+        net, weights, signal = self._weights()
+        return abs(weights[net.index["y"]] / signal) ** 2 * self.m2.gm ** 2
 
     def input_noise(self):
         return sum(self.terms().values())
@@ -246,6 +500,58 @@ class Lna:
 
     def noise_figure_db(self):
         return decibels(self.noise_factor())
+
+    # admittances, match and gain
+
+    def _driving(self, node, exclude, hold):
+        net = self._network(source=False, exclude=exclude, hold=hold)
+        voltage = net.solve({node: 1.0})[net.index[node]]
+        return math.inf if voltage == 0 else 1 / voltage
+
+    def admittance_x(self):
+        """Admittance at X from M1, M10's coupling and the wiring, with M2 and the source left out and Y and Z held."""
+        return self._driving("x", ("m2",), ("y", "z"))
+
+    def load_admittance(self):
+        """1/ZY, the admittance at Y with M2 left out and X and Z held, so that M3's gate is held."""
+        return self._driving("y", ("m2",), ("x", "z"))
+
+    def load_conductance(self):
+        return self.load_admittance().real
+
+    @property
+    def zy(self):
+        admittance = self.load_admittance()
+        return math.inf if admittance == 0 else 1 / admittance
+
+    def admittance_z(self):
+        """Admittance at Z with X, Y and the follower's source held."""
+        if self.m6 is None:
+            raise ValueError("Z is held without m6, so it has no admittance")
+        return self._driving("z", (), ("x", "y", "o"))
+
+    def input_impedance(self):
+        """Impedance into X, the source and its DC block left out."""
+        net = self._network(source=False)
+        return net.solve({"x": 1.0})[net.index["x"]]
+
+    def input_resistance(self):
+        return self.input_impedance().real
+
+    def s11_db(self):
+        """Reflection at the input pin, DC block included."""
+        impedance = self.input_impedance()
+        if self.cin is not None:
+            impedance += 1 / (1j * self.omega * self.cin)
+        return reflection_db(impedance, self.rs)
+
+    def s21_db(self):
+        """Gain into rl, twice the load's voltage over the source's EMF."""
+        if self.m7 is None:
+            raise ValueError("S21 needs the follower, m7")
+        net = self._network()
+        voltages = net.solve(self._signal_injection())
+        return 20 * math.log10(abs(2 * voltages[self._output(net)]))
 
 
 @dataclass(frozen=True)

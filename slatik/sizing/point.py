@@ -1,0 +1,400 @@
+"""The LNA's operating point read from ngspice into the noise model, beside ngspice's own noise of each part."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from slatik.sizing.noise import BOLTZMANN, T0, Device, Line, Lna, decibels
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "lna_noise.sp"
+SCHEMATIC = ROOT / "cells" / "lna.spice"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+PREFIX = "xdut."
+TIMEOUT = 300
+RS = 50.0
+
+# model name: instance in cells/lna.spice and its kind
+DEVICES = {
+    "m1": ("xm1", "nmos"), "m2": ("xm2", "nmos"), "m3": ("xm3", "nmos"), "m4": ("xm4", "nmos"),
+    "m5": ("xm5", "nmos"), "m6": ("xm6", "pmos"), "header": ("xms11", "pmos"), "m7": ("xm7", "nmos"),
+    "m8": ("xm8", "nmos"), "m10": ("xm10", "nmos"), "m11": ("xm11", "nmos"), "m12": ("xm12", "pmos"),
+}
+RESISTORS = {"r1": "xr1", "r12": "xr12", "rf": "xrf", "r3": "xr3", "r4": "xr4", "r10": "xr10", "sense": "xrzs"}
+CAPACITORS = {"cin": "xcin", "cout": "xcout", "c3": "xc3", "c4": "xc4", "c10": "xc10"}
+# bias line at a gate: its resistor (None where the line is driven directly) and its capacitor
+LINES = {
+    "g1": ("xri1", "xcd1"), "g2": ("xri2", "xcd2"), "g12": ("xri12", "xcd12"),
+    "cas": ("xric", "xcdc"), "g6": (None, "xcc"), "g8": ("xri8", "xcd8"),
+}
+FIGURES = ("gm", "gmb", "gds", "sid", "rg", "sfl", "cdd", "cdg", "cds", "cgd", "cgg", "cgs", "csd", "csg", "css",
+           "cgsol", "cgdol", "cjs", "cjd")
+BANDS = {1: (1.80e9, 1.84e9, 1.88e9), 2: (2.40e9, 2.44e9, 2.48e9)}
+
+
+class PointError(Exception):
+    """An operating point or a noise record that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+    res: str
+    cap: str
+
+    def header(self):
+        return (f".lib cornerMOSlv.lib mos_{self.process}\n.lib cornerRES.lib res_{self.res}\n"
+                f".lib cornerCAP.lib cap_{self.cap}\n.temp {self.temperature:g}\n.param vdd={self.vdd:g}\n")
+
+
+def corners(path=LIMITS):
+    """The locked corners, by name."""
+    with open(path, "rb") as stream:
+        entries = tomllib.load(stream).get("corner", [])
+    found = {}
+    for entry in entries:
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise PointError(f"{path}: corner {entry!r} cannot be read ({error})") from None
+    if not found:
+        raise PointError(f"{path} names no corner")
+    return found
+
+
+def _vector(name):
+    return re.sub(r"\W", "_", name)
+
+
+def control(prefix=PREFIX):
+    """ngspice lines that print every value the model takes, as NAME = VALUE."""
+    lines = ["let kelvin = $temp + 273.15", "print kelvin"]
+    for name, (instance, kind) in DEVICES.items():
+        for figure in FIGURES:
+            lines.append(f"let {name}_{figure} = @n.{prefix}{instance}.nsg13_lv_{kind}[{figure}]")
+        lines.append("print " + " ".join(f"{name}_{figure}" for figure in FIGURES))
+    resistors = dict(RESISTORS)
+    resistors.update({f"line_{name}": resistor for name, (resistor, _) in LINES.items() if resistor})
+    for name, instance in resistors.items():
+        lines.append(f"let {name}_ohm = @n.{prefix}{instance}.nr1[r_dc]")
+        lines.append(f"print {name}_ohm")
+    capacitors = dict(CAPACITORS)
+    capacitors.update({f"line_{name}": capacitor for name, (_, capacitor) in LINES.items()})
+    for name, instance in capacitors.items():
+        lines.append(f"let {name}_farad = @c.{prefix}{instance}.c1[capacitance]")
+        lines.append(f"print {name}_farad")
+    return lines
+
+
+def deck(corner, band, schematic=SCHEMATIC, bench=BENCH, prefix=PREFIX):
+    """The noise bench's circuit at a corner and band, with a control block of the model's own."""
+    text = Path(bench).read_text()
+    circuit, found, _ = text.partition("\n.control")
+    if not found:
+        raise PointError(f"{bench} has no .control block")
+    title, _, body = circuit.partition("\n")
+    # the bench's own .save lines would keep the noise of each part out of the record
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".save"))
+    low, centre, high = BANDS[band]
+    lines = [
+        "set num_threads=1",
+        "let source_dtemp = 290 - 273.15 - $temp",
+        "alterparam source_dtemp = $&source_dtemp",
+        f"alterparam band={band - 1}",
+        "reset",
+        "op",
+        *control(prefix),
+        f"noise v(rfout) vs lin 3 {low:g} {high:g} 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        f"write noise_b{band}.raw all",
+    ]
+    return (f"{title} at {corner.name}, band {band}, for the noise model\n{corner.header()}"
+            f".include {Path(schematic).resolve()}\n{body}\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+def read_printed(text, names):
+    """Values that ngspice printed as NAME = VALUE, each exactly once and finite."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(matches) != 1:
+            raise PointError(f"ngspice printed {name} {len(matches)} times")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise PointError(f"cannot read {name} = {matches[0]!r}") from None
+        if not math.isfinite(value):
+            raise PointError(f"cannot read {name} = {matches[0]!r}")
+        found[name] = value
+    return found
+
+
+def printed_names():
+    names = ["kelvin"]
+    names += [f"{name}_{figure}" for name in DEVICES for figure in FIGURES]
+    names += [f"{name}_ohm" for name in RESISTORS]
+    names += [f"line_{name}_ohm" for name, (resistor, _) in LINES.items() if resistor]
+    names += [f"{name}_farad" for name in CAPACITORS]
+    names += [f"line_{name}_farad" for name in LINES]
+    return names
+
+
+def device(values, name, temperature, frequency):
+    """A Device from the printed values; the drain noise holds the channel, the gate resistance and flicker."""
+    def value(figure):
+        return values[f"{name}_{figure}"]
+
+    if value("gm") <= 0:
+        raise PointError(f"{name} has gm = {value('gm')!r}, so it is not conducting")
+    noise = value("sid") + 4 * BOLTZMANN * temperature * value("rg") * value("gm") ** 2 + value("sfl") / frequency
+    overlap_source, overlap_drain = value("cgsol"), value("cgdol")
+    return Device(
+        value("gm"), value("gmb"), value("gds"), noise / (4 * BOLTZMANN * temperature * value("gm")),
+        cdd=value("cdd") + overlap_drain + value("cjd"), cdg=value("cdg") + overlap_drain, cds=value("cds"),
+        cgd=value("cgd") + overlap_drain, cgg=value("cgg") + overlap_source + overlap_drain,
+        cgs=value("cgs") + overlap_source, csd=value("csd"), csg=value("csg") + overlap_source,
+        css=value("css") + overlap_source + value("cjs"))
+
+
+def model(values, frequency):
+    """The Lna of a printed operating point at one frequency."""
+    temperature = values["kelvin"]
+    parts = {name: device(values, name, temperature, frequency) for name in DEVICES}
+    lines = {name: Line(values[f"line_{name}_ohm"] if resistor else None, values[f"line_{name}_farad"])
+             for name, (resistor, _) in LINES.items()}
+    ohms = {name: values[f"{name}_ohm"] for name in RESISTORS}
+    farads = {name: values[f"{name}_farad"] for name in CAPACITORS}
+    return Lna(rs=RS, temperature=temperature, frequency=frequency, rl=RS, **parts, **ohms, **farads, **lines)
+
+
+def real_model(lna):
+    """The model as it stood before the band: every capacitance zero, gates held or coupled directly,
+    and Z held, so that M5, M6, M11, the header and the follower drop out."""
+    plain = {}
+    for name in ("m1", "m2", "m3", "m4", "m10", "m12"):
+        part = getattr(lna, name)
+        plain[name] = None if part is None else Device(part.gm, part.gmb, part.gds, part.gamma)
+    return replace(lna, frequency=0.0, cin=None, cout=None, c3=None, r3=None, c4=None, r4=None, c10=None, r10=None,
+                   m5=None, m11=None, m6=None, header=None, sense=None, m7=None, m8=None,
+                   g1=None, g2=None, g12=None, cas=None, g6=None, g8=None, **plain)
+
+
+def read_raw(path):
+    """An ascii raw file of ngspice: the variables' names and each one's values."""
+    path = Path(path)
+    if not path.is_file():
+        raise PointError(f"no noise record {path}")
+    text = path.read_text()
+    head, found, values = text.partition("\nValues:\n")
+    if not found:
+        raise PointError(f"{path} has no Values section")
+    match = re.search(r"^No\. Variables: (\d+)$", head, re.MULTILINE)
+    points = re.search(r"^No\. Points: (\d+)$", head, re.MULTILINE)
+    _, found, listing = head.partition("\nVariables:\n")
+    if not (match and points and found):
+        raise PointError(f"{path} has no variable count, point count or variable list")
+    count, length = int(match.group(1)), int(points.group(1))
+    names = []
+    for line in listing.splitlines():
+        fields = line.split("\t")
+        if len(fields) != 4 or fields[0] != "" or not fields[1].isdigit():
+            raise PointError(f"{path}: cannot read the variable line {line!r}")
+        names.append(fields[2])
+    if len(names) != count:
+        raise PointError(f"{path} lists {len(names)} variables, where its header gives {count}")
+    words = values.split()
+    if len(words) != length * (count + 1):
+        raise PointError(f"{path} holds {len(words)} values, where {length} points of {count} variables need "
+                         f"{length * (count + 1)}")
+    columns = {name: [] for name in names}
+    for point in range(length):
+        row = words[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise PointError(f"{path}: point {point} is numbered {row[0]!r}")
+        for name, word in zip(names, row[1:]):
+            try:
+                value = float(word)
+            except ValueError:
+                raise PointError(f"{path}: cannot read {word!r} of {name}") from None
+            if not math.isfinite(value):
+                raise PointError(f"{path}: {name} holds {word!r}")
+            columns[name].append(value)
+    return names, columns
+
+
+# the model's name of each part that ngspice reports, by instance
+PARTS = {instance: name for name, (instance, _) in DEVICES.items()}
+PARTS.update({instance: name for name, instance in RESISTORS.items()})
+PARTS.update({resistor: f"line_{name}" for name, (resistor, _) in LINES.items() if resistor})
+
+
+def contributions(path, prefix=PREFIX):
+    """ngspice's noise of each part referred to the input, in F - 1, at each frequency of the record.
+
+    Parts of the signal path keep the model's names, the source resistor is 'rs', and every other
+    part of the LNA is summed under 'bias'.
+    """
+    names, columns = read_raw(path)
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in columns:
+            raise PointError(f"{path} holds no {needed}")
+    pattern = re.compile(rf"^onoise_(?:[nrc]\.)?{re.escape(prefix)}(\w+)\.(?:nsg13_lv_[np]mos|nr1)$")
+    totals = {}
+    for name in names:
+        if name == "onoise_rs":
+            part = "rs"
+        else:
+            match = pattern.match(name)
+            if not match:
+                continue
+            part = PARTS.get(match.group(1), "bias")
+        squares = [value ** 2 for value in columns[name]]
+        totals[part] = [old + new for old, new in zip(totals.get(part, [0.0] * len(squares)), squares)]
+    if "rs" not in totals:
+        raise PointError(f"{path} holds no noise of the source resistor rs, so no part noise was written")
+    records = []
+    for position, frequency in enumerate(columns["frequency"]):
+        output, inputs = columns["onoise_spectrum"][position], columns["inoise_spectrum"][position]
+        if output <= 0 or inputs <= 0:
+            raise PointError(f"{path}: the noise spectra are not positive at {frequency:g} Hz")
+        scale = (inputs / output) ** 2 / (4 * BOLTZMANN * T0 * RS)
+        factor = inputs ** 2 / (4 * BOLTZMANN * T0 * RS)
+        parts = {part: squares[position] * scale for part, squares in totals.items()}
+        records.append(Record(frequency, factor, parts))
+    return records
+
+
+@dataclass(frozen=True)
+class Record:
+    frequency: float
+    factor: float
+    parts: dict
+
+    @property
+    def figure_db(self):
+        return decibels(self.factor)
+
+
+def run(corner, band, folder, schematic=SCHEMATIC, prefix=PREFIX):
+    """One ngspice run in its own folder; the printed values and ngspice's noise records."""
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise PointError(f"no kit .spiceinit at {spiceinit}")
+    if shutil.which("ngspice") is None:
+        raise PointError("ngspice is not on the path")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "point.sp").write_text(deck(corner, band, schematic, prefix=prefix))
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise PointError(f"ngspice ran {folder / 'point.sp'} for more than {TIMEOUT} s") from None
+    (folder / "point.out").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise PointError(f"ngspice failed on {folder / 'point.sp'}: {errors or result.returncode}")
+    return read_printed(result.stdout, printed_names()), contributions(folder / f"noise_b{band}.raw", prefix)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    corner: str
+    band: int
+    records: list
+    models: list
+
+    def worst(self):
+        """Greatest noise figure over the band, of ngspice and of the model."""
+        return max(record.figure_db for record in self.records), max(lna.noise_figure_db() for lna in self.models)
+
+
+def compare(corner, band, folder, schematic=SCHEMATIC):
+    values, records = run(corner, band, folder, schematic)
+    return Comparison(corner.name, band, records, [model(values, record.frequency) for record in records])
+
+
+ORDER = ("m2", "m1", "r1", "m12", "r12", "m3", "rf", "m4", "m5", "m10", "m11", "m6", "header", "m7", "m8",
+         "r3", "r4", "r10", "sense", "line_g1", "line_g2", "line_g12", "line_cas", "line_g8", "bias")
+
+
+def table(comparisons):
+    """An rst list-table of F - 1 by part at band centre, ngspice beside the model."""
+    header = ["Part"] + [f"{item.corner} b{item.band} {who}" for item in comparisons for who in ("ngspice", "model")]
+    rows = []
+    for part in ORDER:
+        row = [part]
+        for item in comparisons:
+            record, lna = item.records[1], item.models[1]
+            terms = lna.terms()
+            simulated = record.parts.get(part)
+            modelled = terms.get(part)
+            row.append("" if simulated is None else f"{simulated:.3f}")
+            row.append("" if modelled is None else f"{modelled / (4 * BOLTZMANN * T0 * RS):.3f}")
+        rows.append(row)
+    total = ["F - 1"]
+    figure = ["NF (dB)"]
+    for item in comparisons:
+        record, lna = item.records[1], item.models[1]
+        total += [f"{record.factor - 1:.3f}", f"{lna.noise_factor() - 1:.3f}"]
+        figure += [f"{record.figure_db:.2f}", f"{lna.noise_figure_db():.2f}"]
+    rows += [total, figure]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m slatik.sizing.point",
+                                     description="the noise model against ngspice .noise on the LNA's schematic")
+    parser.add_argument("--corner", action="append", help="a locked corner (default: tt and ss_hot_low)")
+    parser.add_argument("--folder", default="build/noise_point", help="run folders go under this")
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    known = corners()
+    names = args.corner or ["tt", "ss_hot_low"]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        print(f"point: no corner {', '.join(unknown)} in {LIMITS}", file=sys.stderr)
+        return 2
+    jobs = [(known[name], band) for name in names for band in (1, 2)]
+    folder = Path(args.folder)
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+            comparisons = list(pool.map(
+                lambda job: compare(job[0], job[1], folder / f"{job[0].name}_b{job[1]}", args.schematic), jobs))
+    except PointError as error:
+        print(f"point: {error}", file=sys.stderr)
+        return 1
+
+    for item in comparisons:
+        simulated, modelled = item.worst()
+        plain = max(real_model(lna).noise_figure_db() for lna in item.models)
+        print(f"{item.corner} b{item.band}: nf_ngspice_db = {simulated:.3f} nf_model_db = {modelled:.3f} "
+              f"difference_db = {modelled - simulated:+.3f} nf_real_model_db = {plain:.3f}")
+    print()
+    print(table(comparisons))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
