@@ -7,7 +7,7 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings pictures clean review lna-op
+.PHONY: all layout netlist signoff test pytest rings pictures clean review lna-op noise-table
 
 all: layout netlist signoff
 
@@ -71,3 +71,8 @@ lna-op:
 	cp benches/lna_op.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/lna_op/
 	cd build/lna_op && PDK=ihp-sg13g2 ngspice -b lna_op.sp > lna_op.out 2>&1 || { cat lna_op.out; exit 1; }
 	grep -E '^[a-z_0-9]+ += ' build/lna_op/lna_op.out
+
+# the noise model beside ngspice's noise of each part at tt and ss_hot_low, for doc/noise_model.rst
+noise-table: | $(PYTHON)
+	rm -rf build/noise_point
+	$(PYTHON) -m slatik.sizing.point --folder build/noise_point

@@ -53,6 +53,24 @@ def test_model_against_noise_bench(comparisons, bench, corner, band):
     assert modelled == pytest.approx(measured, abs=LIMIT_DB)
 
 
+@pytest.fixture(scope="module")
+def sp_bench():
+    names = ("s21_b1_db", "s11_b1_db", "s21_b2_db", "s11_b2_db")
+    return {corner: simulate("signoff/lna.toml", "sp", [corner], names, options=("--schematic", "--samples", "0"),
+                             missed_rows=True)[corner]
+            for corner in ("tt", "ss_hot_low")}
+
+
+@pytest.mark.parametrize("corner, band", POINTS)
+def test_model_match_against_sp_bench(comparisons, sp_bench, corner, band):
+    # the network that refers the noise also carries the signal: its S21 and S11 against .sp
+    gain, reflection = comparisons[corner, band].match()
+    print(f"{corner} b{band}: model S21 {gain:.3f} dB S11 {reflection:.3f} dB, sp bench "
+          f"{sp_bench[corner][f's21_b{band}_db']:.3f} and {sp_bench[corner][f's11_b{band}_db']:.3f} dB")
+    assert gain == pytest.approx(sp_bench[corner][f"s21_b{band}_db"], abs=0.5)
+    assert reflection == pytest.approx(sp_bench[corner][f"s11_b{band}_db"], abs=1.0)
+
+
 @pytest.mark.parametrize("corner, band", POINTS)
 def test_each_large_part_against_ngspice(comparisons, corner, band):
     item = comparisons[corner, band]

@@ -191,6 +191,25 @@ def real_model(lna):
                    g1=None, g2=None, g12=None, cas=None, g6=None, g8=None, **plain)
 
 
+def without_capacitance(lna):
+    """The model with the devices' capacitances zero; the MIMs and bias lines stay."""
+    plain = {}
+    for name in ("m1", "m2", "m3", "m4", "m5", "m6", "header", "m7", "m8", "m10", "m11", "m12"):
+        part = getattr(lna, name)
+        plain[name] = None if part is None else Device(part.gm, part.gmb, part.gds, part.gamma)
+    return replace(lna, **plain)
+
+
+Z_SOURCES = ("m5", "m6", "m11", "header", "m7", "m8", "sense")
+
+
+def without_z_sources(lna):
+    """Noise figure with the sources at Z and O left out of the sum."""
+    terms = lna.terms()
+    noise = sum(value for name, value in terms.items() if name not in Z_SOURCES)
+    return decibels(1 + noise / (4 * BOLTZMANN * T0 * lna.rs))
+
+
 def read_raw(path):
     """An ascii raw file of ngspice: the variables' names and each one's values."""
     path = Path(path)
@@ -323,6 +342,10 @@ class Comparison:
         """Greatest noise figure over the band, of ngspice and of the model."""
         return max(record.figure_db for record in self.records), max(lna.noise_figure_db() for lna in self.models)
 
+    def match(self):
+        """The model's least S21 and greatest S11 over the band, in dB, as the sp bench takes them."""
+        return min(lna.s21_db() for lna in self.models), max(lna.s11_db() for lna in self.models)
+
 
 def compare(corner, band, folder, schematic=SCHEMATIC):
     values, records = run(corner, band, folder, schematic)
@@ -331,33 +354,33 @@ def compare(corner, band, folder, schematic=SCHEMATIC):
 
 ORDER = ("m2", "m1", "r1", "m12", "r12", "m3", "rf", "m4", "m5", "m10", "m11", "m6", "header", "m7", "m8",
          "r3", "r4", "r10", "sense", "line_g1", "line_g2", "line_g12", "line_cas", "line_g8", "bias")
+LABELS = {"rf": "Rf", "header": "xms11", "sense": "xrzs", "bias": "others"}
+LABELS.update({f"line_{name}": resistor for name, (resistor, _) in LINES.items() if resistor})
 
 
 def table(comparisons):
-    """An rst list-table of F - 1 by part at band centre, ngspice beside the model."""
-    header = ["Part"] + [f"{item.corner} b{item.band} {who}" for item in comparisons for who in ("ngspice", "model")]
+    """An rst table of F - 1 by part at band centre, ngspice beside the model."""
+    header = ["Part"] + [f"{item.corner} b{item.band} {who}" for item in comparisons for who in ("sim", "model")]
     rows = []
     for part in ORDER:
-        row = [part]
+        row = [LABELS.get(part, part.upper())]
         for item in comparisons:
-            record, lna = item.records[1], item.models[1]
-            terms = lna.terms()
-            simulated = record.parts.get(part)
-            modelled = terms.get(part)
+            terms = item.models[1].terms()
+            simulated, modelled = item.records[1].parts.get(part), terms.get(part)
             row.append("" if simulated is None else f"{simulated:.3f}")
             row.append("" if modelled is None else f"{modelled / (4 * BOLTZMANN * T0 * RS):.3f}")
         rows.append(row)
-    total = ["F - 1"]
-    figure = ["NF (dB)"]
+    total, figure = ["F - 1"], ["NF (dB)"]
     for item in comparisons:
         record, lna = item.records[1], item.models[1]
         total += [f"{record.factor - 1:.3f}", f"{lna.noise_factor() - 1:.3f}"]
         figure += [f"{record.figure_db:.2f}", f"{lna.noise_figure_db():.2f}"]
     rows += [total, figure]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
     return "\n".join(lines)
 
 
@@ -389,8 +412,13 @@ def main(argv=None):
     for item in comparisons:
         simulated, modelled = item.worst()
         plain = max(real_model(lna).noise_figure_db() for lna in item.models)
+        bare = max(without_capacitance(lna).noise_figure_db() for lna in item.models)
+        inner = max(without_z_sources(lna) for lna in item.models)
         print(f"{item.corner} b{item.band}: nf_ngspice_db = {simulated:.3f} nf_model_db = {modelled:.3f} "
-              f"difference_db = {modelled - simulated:+.3f} nf_real_model_db = {plain:.3f}")
+              f"difference_db = {modelled - simulated:+.3f} nf_real_model_db = {plain:.3f} "
+              f"nf_no_device_capacitance_db = {bare:.3f} nf_no_z_sources_db = {inner:.3f}")
+        gain, reflection = item.match()
+        print(f"{item.corner} b{item.band}: s21_model_db = {gain:.3f} s11_model_db = {reflection:.3f}")
     print()
     print(table(comparisons))
     return 0
