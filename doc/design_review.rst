@@ -21,7 +21,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
      - high
      - By KCL at Y, M3 would carry all of M2's current and its gate would need more than VDD at ss and 85 C.
      - M12 (xm12, with its rppd degeneration xr12) carries about 80 % of M1's current into Y, from an nmos leg of the reference, so M3 runs at 0.28 mA at tt (make lna-op).
-     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and the Y level that the supply bench leaves in its log.
+     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and Y's DC level, which ``make lna-op`` prints at tt only (y_v, 0.58 V at 1.2 V and BAND low, on commit dad38af). The supply bench prints only Z's level (z_b1_v, z_b2_v, z_off_v) and the currents.
    * - DR2
      - high
      - With M3's gate coupled, Z has no DC operating point, and widening M6 does not move the band.
