@@ -19,7 +19,7 @@ xdut rfin rfout en band ibias vdd 0 lna
 .control
 set num_threads=1
 
-* ngspice makes source noise at the circuit temperature; a resistor's temp= adds to it, so dtemp is used
+* ngspice makes source noise at the circuit temperature, and a resistor's temp= counts from the nominal 27 C instead, so dtemp is used
 let source_dtemp = 290 - 273.15 - $temp
 alterparam source_dtemp = $&source_dtemp
 reset

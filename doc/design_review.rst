@@ -65,7 +65,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
    * - DR10
      - medium
      - ngspice makes source noise at the circuit temperature, so a .sp figure read against .noise at the same temperature cannot see the error at 85 C.
-     - The noise bench sets the source resistor to 290 K by dtemp (a resistor's temp= adds to the circuit temperature in ngspice 45). The sp bench converts its figure with F290 = 1 + (F - 1) T / 290 K and prints it as nf_sp_b1_db and nf_sp_b2_db.
+     - The noise bench sets the source resistor to 290 K by dtemp, which adds to the circuit temperature. A resistor's temp= counts from the nominal temperature of 27 C in ngspice 45, neither from the circuit temperature nor as an absolute value, so temp=16.85 gives 317 K of noise at both -40 and 85 C (tests/cases/noise/resistor_temp.sp, run by ``pytest tests/test_resistor_temperature.py`` on commit 95a0612). The sp bench converts its figure with F290 = 1 + (F - 1) T / 290 K and prints it as nf_sp_b1_db and nf_sp_b2_db.
      - tests/test_lna_benches.py: the noise bench against the converted .sp figure on the LNA at tt and ss_hot_low within 0.1 dB, and both benches on a 50 ohm series resistor and a 6 dB pad against the hand figures 1 + T / 290 K and 1 + 3 T / 290 K at three corners.
 
 
