@@ -60,7 +60,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
    * - DR9
      - medium
      - At L = 0.13 um the input resistance grows with ZY, and the first point of slatik architecture maximised ZY.
-     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of slatik architecture, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). The model with the kit device at 2 mA gives about 66 ohm at ZY = 500 ohm, about -16 dB, and not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
+     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of slatik architecture, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). With the kit device at 2 mA the input resistance at ZY = 500 ohm is 66.0 ohm, by the model and by .sp alike (rin_500 of the common-gate deck that ``pytest tests/test_noise_model.py -k input_resistance_against_sp`` runs, mos_tt, 27 C, commit 7c6968d). Against 50 ohm that gives S11 = 20 log10(16/116) = -17.2 dB, not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
      - s11_b1 and s11_b2 at every corner and over mismatch. tests/test_noise_model.py holds the model to .sp of a common-gate stage at ZY = 300 and 500 ohm within 1 %.
    * - DR10
      - medium
