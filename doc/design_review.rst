@@ -72,7 +72,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
 Second review
 -------------
 
-The cases of the second review were found by reading the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold, and both are carried as rules in the LNA description (sections Low-frequency loop and Kick bench). The status column says how far the schematic keeps them.
+The cases of the second review come from a reading of the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold, and both are carried as rules in the LNA description (sections Low-frequency loop and Kick bench). The status column says how far the schematic keeps them.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The cases of the second review were found by reading the architecture and the LN
 Review of the change
 --------------------
 
-The rules that the second review added to the LNA description were examined as a change to slatik architecture by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The status column says how far the schematic keeps each amended rule. t_en misses on the schematic and stands in signoff/pending with the loop-margin check.
+The rules that the second review added to the LNA description were read as a change to slatik architecture, against the specification and slatik architecture alone. Four faults hold. Each but C3, which follows from C2, is worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The status column says how far the schematic keeps each amended rule. t_en misses on the schematic and stands in signoff/pending with the loop-margin check.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The rules that the second review added to the LNA description were examined as a
    * - C3
      - medium
      - The margin cannot be measured as written. Three loops share Z (through M4, through M10 and the servo's own loop), so a margin read at M4's gate hides the M10 path. The rule named no frequency range, although the loop also crosses unity near the band, and the crossings outside CI did not judge it.
-     - Worked by reasoning from C2; no separate deck.
+     - Follows from C2 by reasoning, with no deck of its own.
      - Break at Z and again at the servo output with the gyrator closed, inject voltage and current at each break, judge below 100 MHz, and run the check at the crossings too.
      - not built yet (check:loop_margin)
    * - C4
@@ -137,7 +137,7 @@ The rules that the second review added to the LNA description were examined as a
      - The bench prints ring_db as the specification defines it and ring_z_db for the project's own row ring_down_z. Z is labelled on metal. The probe on Z goes through an ideal 50 MHz low-pass. The seeding figure reads 34 to 46 dB.
      - built, but for the label on Z, which comes with the layout
 
-The reviewer found no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
+The same reading showed no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
 
 Study runs
 ----------
