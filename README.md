@@ -45,5 +45,3 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
 | tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
 | doc/ | the primitive manual, the LNA description, the noise model and the design review |
-
-No Python package named in the specification was replaced.
