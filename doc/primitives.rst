@@ -208,26 +208,32 @@ The kit model's own real part is no gate poly resistance. With ``rfmode`` at its
 
 The hand calculation of the layout's share of the gate resistance takes the kit's interconnect values: 9 ohm for each Via1 and each Via2, 15 ohm for a poly contact, 0.110 ohm per square on Metal1 and 0.088 on Metal3. The pin sits at the centre of the left exit, and the left riser feeds both of the gate's buses. For half A of nmos_pair at tt:
 
-=================================================== ==========
-Part                                                ohm
-=================================================== ==========
-top landing: 4 stacks of Via1 and Via2 in parallel, 4.84
-4.50, and 1.12 um of the 0.29 um spine, 0.34
-bottom landing: the same stacks and 4.27 um of      5.80
-spine, 1.30
-both landings in parallel                           2.64
-two Metal1 buses of 40.1 squares, each fed at a     0.25
-third of its length with the current spread evenly,
-(1/3^3 + (2/3)^3) / 3 of 4.41 ohm each, in parallel
-24 poly contacts, two a finger, in parallel         0.63
-feed                                                3.51
-feed of the extracted network at DC, the same       3.68
-current spread evenly over the 12 gates
-model's 4.17 ohm behind the wiring capacitance,     2.09
-times (29.82 / 42.10)^2
-feed and model                                      5.60
-bench figure                                        6.19
-=================================================== ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8
+
+   * - Part
+     - ohm
+   * - top landing: 4 stacks of Via1 and Via2 in parallel, 4.50, and 1.12 um of the 0.29 um spine, 0.34
+     - 4.84
+   * - bottom landing: the same stacks and 4.27 um of spine, 1.30
+     - 5.80
+   * - both landings in parallel
+     - 2.64
+   * - two Metal1 buses of 40.1 squares, each fed at a third of its length with the current spread evenly, (1/3^3 + (2/3)^3) / 3 of 4.41 ohm each, in parallel
+     - 0.25
+   * - 24 poly contacts, two a finger, in parallel
+     - 0.63
+   * - feed
+     - 3.51
+   * - feed of the extracted network at DC, the same current spread evenly over the 12 gates
+     - 3.68
+   * - model's 4.17 ohm behind the wiring capacitance, times (29.82 / 42.10)^2
+     - 2.09
+   * - feed and model
+     - 5.60
+   * - bench figure
+     - 6.19
 
 ``slatik/feed.py`` computes the DC figure from the extracted netlist: the mean voltage of the gate terminals of the net's devices when the pin is held at 0 V and each gate draws an equal share of 1 A. For half B the hand calculation gives 3.63 ohm and the extracted network 3.72 ohm. The two landings with their spine still carry most of the feed, 2.64 of 3.51 ohm.
 
