@@ -21,7 +21,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
      - high
      - By KCL at Y, M3 would carry all of M2's current and its gate would need more than VDD at ss and 85 C.
      - M12 (xm12, with its rppd degeneration xr12) carries about 80 % of M1's current into Y, from an nmos leg of the reference, so M3 runs at 0.28 mA at tt (make lna-op).
-     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and the Y level that the supply bench leaves in its log.
+     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and Y's DC level, which ``make lna-op`` prints at tt only (y_v, 0.58 V at 1.2 V and BAND low, on commit dad38af). The supply bench prints only Z's level (z_b1_v, z_b2_v, z_off_v) and the currents.
    * - DR2
      - high
      - With M3's gate coupled, Z has no DC operating point, and widening M6 does not move the band.
@@ -60,19 +60,19 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
    * - DR9
      - medium
      - At L = 0.13 um the input resistance grows with ZY, and the first point of slatik architecture maximised ZY.
-     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of slatik architecture, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). The model with the kit device at 2 mA gives about 66 ohm at ZY = 500 ohm, about -16 dB, and not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
+     - slatik.sizing.noise.input_resistance gives (rds2 + ZY) / (1 + (gm2 + gmb2) rds2). The first point runs Rf at 350 ohm with M3 at 0.28 mA, so that Rf + 1/gm3 is near 550 ohm, above the 400 ohm of slatik architecture, and S11 at BAND high misses at ss_hot_low and ss_cold_low (signoff/pending). With the kit device at 2 mA the input resistance at ZY = 500 ohm is 66.0 ohm, by the model and by .sp alike (rin_500 of the common-gate deck that ``pytest tests/test_noise_model.py -k input_resistance_against_sp`` runs, mos_tt, 27 C, commit 7c6968d). Against 50 ohm that gives S11 = 20 log10(16/116) = -17.2 dB, not the review's -9.6 dB; tests/test_noise_model.py shows the -10 dB crossing with a device of lower rds2.
      - s11_b1 and s11_b2 at every corner and over mismatch. tests/test_noise_model.py holds the model to .sp of a common-gate stage at ZY = 300 and 500 ohm within 1 %.
    * - DR10
      - medium
      - ngspice makes source noise at the circuit temperature, so a .sp figure read against .noise at the same temperature cannot see the error at 85 C.
-     - The noise bench sets the source resistor to 290 K by dtemp (a resistor's temp= adds to the circuit temperature in ngspice 45). The sp bench converts its figure with F290 = 1 + (F - 1) T / 290 K and prints it as nf_sp_b1_db and nf_sp_b2_db.
+     - The noise bench sets the source resistor to 290 K by dtemp, which adds to the circuit temperature. A resistor's temp= counts from the nominal temperature of 27 C in ngspice 45, neither from the circuit temperature nor as an absolute value, so temp=16.85 gives 317 K of noise at both -40 and 85 C (tests/cases/noise/resistor_temp.sp, run by ``pytest tests/test_resistor_temperature.py`` on commit 95a0612). The sp bench converts its figure with F290 = 1 + (F - 1) T / 290 K and prints it as nf_sp_b1_db and nf_sp_b2_db.
      - tests/test_lna_benches.py: the noise bench against the converted .sp figure on the LNA at tt and ss_hot_low within 0.1 dB, and both benches on a 50 ohm series resistor and a 6 dB pad against the hand figures 1 + T / 290 K and 1 + 3 T / 290 K at three corners.
 
 
 Second review
 -------------
 
-The cases of the second review were found by reading the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold, and both are carried as rules in the LNA description (sections Low-frequency loop and Kick bench). The status column says how far the schematic keeps them.
+The cases of the second review come from a reading of the architecture and the LNA specification, without simulation. Each was then run as the shortest behavioural ngspice deck that shows it, at tt. The decks are in doc/review. Both cases hold, and both are carried as rules in the LNA description (sections Low-frequency loop and Kick bench). The status column says how far the schematic keeps them.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The cases of the second review were found by reading the architecture and the LN
      - partly built: the fast start and the staggered couplings are in cells/lna.spice; the loop-margin check is not built (check:loop_margin), and t_en misses at ss_hot_low
    * - 2
      - slatik architecture, LNA, Benches and figures (kick, enable, sp), and the ring_down row of the specification
-     - The 8.8 pF output DC block into 50 ohm passes a 2.5 MHz oscillation at Z 36 dB less than the follower passes the fast kick, so ring_db passes a sustained oscillation as large as the kick. The 50 ns wait is an eighth of its period. The .op, .sp and .noise runs linearise about the operating point, mu starts at 100 MHz, and the enable bench keeps only the tone's component, so no other row is sure to fail. The kick bench names no BAND setting.
+     - The 8.79 pF output DC block into 50 ohm passes a 2.5 MHz oscillation at Z 36 dB less than the follower passes the fast kick, so ring_db passes a sustained oscillation as large as the kick. The 50 ns wait is an eighth of its period. The .op, .sp and .noise runs linearise about the operating point, mu starts at 100 MHz, and the enable bench keeps only the tone's component, so no other row is sure to fail. The kick bench names no BAND setting.
      - Holds. The output reads -38.7 dB at 50 ns and -36.0 dB over the following period, and the oscillation at Z must be 6.3 times the kick's peak to fail the row. The 100 ps pulse seeds the slow loop 34 to 46 dB below its fast peak at Z, so at T = 8.5 a loop that still grows stays 43 dB below that peak after 5 us.
      - The kick bench keeps ring_db and also follows Z for 5 us after the pulse at both BAND settings. It fails unless Z's deviation over the last microsecond is at least 20 dB below its deviation between 50 ns and 1 us.
      - built: benches/lna_kick.sp prints ring_db and ring_z_db at both BAND settings, and ring_down_z is the project's row; Z is labelled on metal once the layout exists
@@ -100,7 +100,7 @@ The cases of the second review were found by reading the architecture and the LN
 Review of the change
 --------------------
 
-The rules that the second review added to the LNA description were examined as a change to slatik architecture by one reviewer who had only the specification, slatik architecture and the change. Four faults were found. Each was worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The status column says how far the schematic keeps each amended rule. t_en misses on the schematic and stands in signoff/pending with the loop-margin check.
+The rules that the second review added to the LNA description were read as a change to slatik architecture, against the specification and slatik architecture alone. Four faults hold. Each but C3, which follows from C2, is worked through in a study deck, kept in doc/review and run by ``make review``. The rules in the LNA description (sections Low-frequency loop and Kick bench) were amended for each, so the table below gives the fault and the amended rule. The status column says how far the schematic keeps each amended rule. t_en misses on the schematic and stands in signoff/pending with the loop-margin check.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The rules that the second review added to the LNA description were examined as a
    * - C3
      - medium
      - The margin cannot be measured as written. Three loops share Z (through M4, through M10 and the servo's own loop), so a margin read at M4's gate hides the M10 path. The rule named no frequency range, although the loop also crosses unity near the band, and the crossings outside CI did not judge it.
-     - Worked by reasoning from C2; no separate deck.
+     - Follows from C2 by reasoning, with no deck of its own.
      - Break at Z and again at the servo output with the gyrator closed, inject voltage and current at each break, judge below 100 MHz, and run the check at the crossings too.
      - not built yet (check:loop_margin)
    * - C4
@@ -137,7 +137,7 @@ The rules that the second review added to the LNA description were examined as a
      - The bench prints ring_db as the specification defines it and ring_z_db for the project's own row ring_down_z. Z is labelled on metal. The probe on Z goes through an ideal 50 MHz low-pass. The seeding figure reads 34 to 46 dB.
      - built, but for the label on Z, which comes with the layout
 
-The reviewer found no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
+The same reading showed no fault in the stability boundary for three equal sections, in the BAND factor of 1.76 or in the 36 dB attenuation of the output DC block at 2.5 MHz.
 
 Study runs
 ----------
