@@ -15,6 +15,7 @@ vs src 0 dc 0 sin(0 6.325m {tone})
 rs src rfin 50
 rl rfout 0 50
 xdut rfin rfout en band ibias vdd 0 lna
+.save v(en) v(rfout)
 
 .control
 set num_threads=1

@@ -21,25 +21,34 @@ bprobe zb 0 v = v(xdut.z)
 rprobe zb zf 1k
 cprobe zf 0 3.183p
 
+.save v(rfout) v(zf) v(kickref)
+
+* a short record at the fine step for the output, and 5 us at 1 ns for Z through its 50 MHz low-pass
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 20p 5.02u 0 20p
+tran 20p 70n 0 20p
 linearize
 let out = v(rfout)
-let zf = v(zf)
 let kick = v(kickref)
-wrdata kick_b1.txt out zf kick
+wrdata kick_b1.txt out kick
+tran 1n 5.02u 0 1n
+linearize
+let zf = v(zf)
+wrdata kickz_b1.txt zf
 
 alterparam band=1
 reset
-tran 20p 5.02u 0 20p
+tran 20p 70n 0 20p
 linearize
 let out = v(rfout)
-let zf = v(zf)
 let kick = v(kickref)
-wrdata kick_b2.txt out zf kick
+wrdata kick_b2.txt out kick
+tran 1n 5.02u 0 1n
+linearize
+let zf = v(zf)
+wrdata kickz_b2.txt zf
 .endc
 .end

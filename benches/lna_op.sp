@@ -17,6 +17,7 @@ vband band 0 0
 rs rfin 0 50
 rl rfout 0 50
 xdut rfin rfout en band ibias vdd 0 lna
+.save v(xdut.x) v(xdut.y) v(xdut.z) v(xdut.o)
 
 .control
 set num_threads=1

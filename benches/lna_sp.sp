@@ -14,6 +14,8 @@ vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin rfout en band ibias vdd 0 lna
 
+* no .save: with one, ngspice 45 leaves the S-parameters and NF of .sp out of its plot
+
 .control
 set num_threads=1
 

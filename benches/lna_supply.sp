@@ -14,6 +14,7 @@ vband band 0 {band*vdd}
 rsrc rfin 0 50
 rl rfout 0 50
 xdut rfin rfout en band ibias vdd 0 lna
+.save i(vdd) i(vib) v(xdut.z)
 
 .control
 set num_threads=1

@@ -72,18 +72,24 @@ def settling_ns(tau):
     return windowed_settling(tau, WINDOW_B1, RF_END - CROSSING) * 1e9
 
 
-def kick_case(path, ring, z, *, step=1e-9, after=5e-6, pulse=20e-9, out_level=2e-3, z_level=0.6, charge=5e-15):
-    """A one-sample pulse at 20 ns; ring and z give the deviations of out and zf from the pulse on."""
-    time = grid(step, pulse + after)
-    out, zf, current = [], [], []
+def kick_case(folder, ring, z, *, band=1, step=1e-9, long_step=1e-9, after=5e-6, short_after=60e-9,
+              long_start=0.0, pulse=20e-9, out_level=2e-3, z_level=0.6, charge=5e-15):
+    """A one-sample pulse at 20 ns; ring and z give the deviations of out and zf from the pulse on.
+
+    The short record holds out and kick to short_after past the pulse, the long one zf to after past it.
+    """
+    short, long = folder / f"kick_b{band}.txt", folder / f"kickz_b{band}.txt"
+    time = grid(step, pulse + short_after)
+    out, current = [], []
     for moment in time:
         age = moment - pulse
-        started = age > -step / 2
-        out.append(out_level + (ring(age) if started else 0.0))
-        zf.append(z_level + (z(age) if started else 0.0))
+        out.append(out_level + (ring(age) if age > -step / 2 else 0.0))
         current.append(charge / 100e-12 if abs(age) < step / 2 else 0.0)
-    write_wrdata(path, ("time", "out", "zf", "kick"), (time, out, zf, current))
-    return str(path)
+    write_wrdata(short, ("time", "out", "kick"), (time, out, current))
+    time = [long_start + moment for moment in grid(long_step, pulse + after - long_start)]
+    zf = [z_level + (z(moment - pulse) if moment - pulse > -step / 2 else 0.0) for moment in time]
+    write_wrdata(long, ("time", "zf"), (time, zf))
+    return f"{short}:{long}"
 
 
 def decaying_ring(tau, frequency=200e6, size=5e-3):
@@ -319,7 +325,7 @@ def test_bad_argument(capsys, argument):
 def test_decaying_ring_meets_the_hand_calculation(tmp_path, capsys):
     # a 200 MHz ring on a 1 ns step keeps the 5 us record to 5,000 points and puts crests on samples at 0 and 50 ns
     tau, tau_z = 20e-9, 1.5e-6
-    code, figures, _ = run(kick, capsys, kick_case(tmp_path / "b1.txt", decaying_ring(tau), decaying_z(tau_z)))
+    code, figures, _ = run(kick, capsys, kick_case(tmp_path, decaying_ring(tau), decaying_z(tau_z)))
     assert code == 0
     # exp(-50 ns / 20 ns) = -21.71 dB; exp(-3.95 us / 1.5 us) = -22.87 dB
     assert figures["ring_b1_db"] == pytest.approx(20 * math.log10(math.exp(-50e-9 / tau)), abs=1e-4)
@@ -333,7 +339,7 @@ def test_growing_ring_reads_positive(tmp_path, capsys):
     # the output grows by exp(t / 20 ns) up to a hundredfold, and Z by exp(t / 2 us)
     growing = lambda age: 1e-4 * min(math.exp(age / 20e-9), 100) * math.cos(2 * math.pi * 200e6 * age)
     rising = lambda age: 100e-6 * math.exp(age / 2e-6) * math.cos(2 * math.pi * 2.5e6 * age)
-    code, figures, _ = run(kick, capsys, kick_case(tmp_path / "b1.txt", growing, rising))
+    code, figures, _ = run(kick, capsys, kick_case(tmp_path, growing, rising))
     assert code == 0
     # the sampled crest at 55 ns, the window's end, against the one at 45 ns: 20 log10(exp(10 ns / 20 ns)) = 4.34 dB
     assert figures["ring_db"] == pytest.approx(4.34, abs=0.01)
@@ -342,7 +348,7 @@ def test_growing_ring_reads_positive(tmp_path, capsys):
 
 def test_growing_z_under_a_decaying_output(tmp_path, capsys):
     rising = lambda age: 100e-6 * math.exp(age / 2e-6) * math.cos(2 * math.pi * 2.5e6 * age)
-    code, figures, _ = run(kick, capsys, kick_case(tmp_path / "b1.txt", decaying_ring(10e-9), rising))
+    code, figures, _ = run(kick, capsys, kick_case(tmp_path, decaying_ring(10e-9), rising))
     assert code == 0
     assert figures["ring_db"] < -20
     assert figures["ring_z_db"] > 0
@@ -350,7 +356,7 @@ def test_growing_z_under_a_decaying_output(tmp_path, capsys):
 
 @pytest.mark.parametrize("target", [-19.5, -20.5])
 def test_ring_just_past_the_20_db_limit(tmp_path, capsys, target):
-    case = kick_case(tmp_path / "b1.txt", decaying_ring(tau_for_ring(target)), decaying_z(tau_for_z(target)))
+    case = kick_case(tmp_path, decaying_ring(tau_for_ring(target)), decaying_z(tau_for_z(target)))
     code, figures, _ = run(kick, capsys, case)
     assert code == 0
     for name in ("ring_db", "ring_z_db"):
@@ -365,8 +371,8 @@ def test_greatest_ring_of_the_bands(tmp_path, capsys, worse_band):
     zs = {1: -25.0, 2: -25.0}
     rings[worse_band] = -22.0
     zs[3 - worse_band] = -21.0
-    cases = [kick_case(tmp_path / f"b{band}.txt", decaying_ring(tau_for_ring(rings[band])),
-                       decaying_z(tau_for_z(zs[band]))) for band in (1, 2)]
+    cases = [kick_case(tmp_path, decaying_ring(tau_for_ring(rings[band])), decaying_z(tau_for_z(zs[band])), band=band)
+             for band in (1, 2)]
     code, figures, _ = run(kick, capsys, *cases)
     assert code == 0
     assert figures["ring_db"] == figures[f"ring_b{worse_band}_db"] == pytest.approx(-22.0, abs=0.01)
@@ -375,7 +381,7 @@ def test_greatest_ring_of_the_bands(tmp_path, capsys, worse_band):
 
 
 def test_record_of_exactly_5_us_passes(tmp_path, capsys):
-    code, figures, _ = run(kick, capsys, kick_case(tmp_path / "b1.txt", decaying_ring(20e-9), decaying_z(1.5e-6)))
+    code, figures, _ = run(kick, capsys, kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6)))
     assert code == 0
 
 
@@ -384,12 +390,30 @@ def test_record_of_exactly_5_us_passes(tmp_path, capsys):
 @pytest.mark.parametrize("options, message", [
     ({"charge": 0}, r"the kick current is zero throughout, so there is no pulse"),
     ({"pulse": 0}, r"the pulse starts at the first sample"),
-    ({"after": 4.9e-6}, r"the record runs 4.9 us after the pulse, shorter than 5 us"),
+    ({"after": 4.9e-6}, r"kickz_b1.txt: the record runs 4.9 us after the pulse, shorter than 5 us"),
+    ({"short_after": 54e-9}, r"the record runs 54 ns after the pulse, shorter than 55 ns"),
     ({"step": 2e-9}, r"fewer than 4 samples in the 5 ns window"),
+    ({"long_step": 1.01e-9}, r"kickz_b1.txt: a step of 1.01e-09 s gives fewer than 20 samples a period of the probe"),
+    ({"long_start": 25e-9}, r"kickz_b1.txt: the record starts at 2.5e-08 s, after the last sample before the pulse"),
 ])
 def test_bad_kick_record(tmp_path, capsys, options, message):
-    case = kick_case(tmp_path / "b1.txt", decaying_ring(20e-9), decaying_z(1.5e-6), **options)
+    case = kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6), **options)
     check_fails(kick, capsys, [case], message)
+
+
+@pytest.mark.parametrize("options", [{"short_after": 55e-9}, {"long_step": 1e-9}, {"long_start": 19e-9}])
+def test_kick_records_just_inside_their_limits(tmp_path, capsys, options):
+    code, figures, error = run(kick, capsys, kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6), **options))
+    assert code == 0, error
+    assert figures["ring_db"] == pytest.approx(-21.71, abs=0.01)
+
+
+def test_long_record_at_half_the_step(tmp_path, capsys):
+    # Z's figure does not depend on the long record's step once the probe is resolved
+    code, figures, _ = run(kick, capsys, kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6),
+                                                   long_step=0.5e-9))
+    assert code == 0
+    assert figures["ring_z_db"] == pytest.approx(-22.87, abs=0.01)
 
 
 @pytest.mark.parametrize("ring, z, message", [
@@ -399,25 +423,38 @@ def test_bad_kick_record(tmp_path, capsys, options, message):
     (decaying_ring(20e-9), lambda age: 1e-4 if age < 3e-6 else 0.0, r"over the last microsecond is exactly zero"),
 ], ids=["flat_out", "out_back_exactly", "flat_z", "z_back_exactly"])
 def test_flat_deviations_fail(tmp_path, capsys, ring, z, message):
-    check_fails(kick, capsys, [kick_case(tmp_path / "b1.txt", ring, z)], message)
+    check_fails(kick, capsys, [kick_case(tmp_path, ring, z)], message)
 
 
-@pytest.mark.parametrize("change, message", [
-    (garble, r":41: cannot read .* as numbers"),
-    (lambda lines: lines.__setitem__(0, " time out zf"), r"header reads 'time out zf', where 'time out zf kick'"),
-    (header_only, r"holds 0 samples"),
-], ids=["garbled", "wrong_header", "header_only"])
-def test_garbled_kick_file(tmp_path, capsys, change, message):
-    path = tmp_path / "b1.txt"
-    case = kick_case(path, decaying_ring(20e-9), decaying_z(1.5e-6))
-    edit(path, change)
+@pytest.mark.parametrize("record, change, message", [
+    ("kick_b1.txt", garble, r"kick_b1.txt:41: cannot read .* as numbers"),
+    ("kick_b1.txt", lambda lines: lines.__setitem__(0, " time out"), r"header reads 'time out', where 'time out kick'"),
+    ("kick_b1.txt", header_only, r"kick_b1.txt holds 0 samples"),
+    ("kickz_b1.txt", garble, r"kickz_b1.txt:41: cannot read .* as numbers"),
+    ("kickz_b1.txt", lambda lines: lines.__setitem__(0, " time out zf"), r"header reads 'time out zf', where 'time zf'"),
+    ("kickz_b1.txt", header_only, r"kickz_b1.txt holds 0 samples"),
+], ids=["short_garbled", "short_header", "short_header_only", "long_garbled", "long_header", "long_header_only"])
+def test_garbled_kick_file(tmp_path, capsys, record, change, message):
+    case = kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6))
+    edit(tmp_path / record, change)
     check_fails(kick, capsys, [case], message)
 
 
-def test_missing_and_empty_kick_files(tmp_path, capsys):
-    (tmp_path / "empty.txt").write_text("")
-    check_fails(kick, capsys, [tmp_path / "none.txt"], r"kick: b1 .*: no waveform file")
-    check_fails(kick, capsys, [tmp_path / "empty.txt"], r"kick: b1 .*: .* is empty")
+@pytest.mark.parametrize("record", ["kick_b1.txt", "kickz_b1.txt"])
+def test_missing_and_empty_kick_files(tmp_path, capsys, record):
+    case = kick_case(tmp_path, decaying_ring(20e-9), decaying_z(1.5e-6))
+    (tmp_path / record).write_text("")
+    check_fails(kick, capsys, [case], rf"kick: b1 .*: .*{record} is empty")
+    (tmp_path / record).unlink()
+    check_fails(kick, capsys, [case], rf"kick: b1 .*: no waveform file .*{record}")
+
+
+@pytest.mark.parametrize("argument", ["kick_b1.txt", "kick_b1.txt:", ":kickz_b1.txt"])
+def test_kick_argument_not_a_pair(capsys, argument):
+    with pytest.raises(SystemExit) as stop:
+        kick.main([argument])
+    assert stop.value.code != 0
+    assert "SHORT:LONG" in capsys.readouterr().err
 
 
 # as signoff runs them: from the root, names relative to SIGNOFF_DIR
@@ -444,17 +481,17 @@ def test_enable_as_a_post_script(tmp_path):
 
 
 def test_kick_as_a_post_script(tmp_path):
-    kick_case(tmp_path / "kick_b1.txt", decaying_ring(tau_for_ring(-25)), decaying_z(tau_for_z(-30)))
-    kick_case(tmp_path / "kick_b2.txt", decaying_ring(tau_for_ring(-35)), decaying_z(tau_for_z(-28)))
-    result = post("kick", tmp_path, "kick_b1.txt", "kick_b2.txt")
+    kick_case(tmp_path, decaying_ring(tau_for_ring(-25)), decaying_z(tau_for_z(-30)), band=1)
+    kick_case(tmp_path, decaying_ring(tau_for_ring(-35)), decaying_z(tau_for_z(-28)), band=2)
+    result = post("kick", tmp_path, "kick_b1.txt:kickz_b1.txt", "kick_b2.txt:kickz_b2.txt")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["ring_b1_db", "ring_z_b1_db", "ring_b2_db", "ring_z_b2_db", "ring_db", "ring_z_db"]
     assert float(figures["ring_db"]) == pytest.approx(-25, abs=0.01)
     assert float(figures["ring_z_db"]) == pytest.approx(-28, abs=0.01)
 
-    (tmp_path / "kick_b2.txt").write_text("")
-    result = post("kick", tmp_path, "kick_b1.txt", "kick_b2.txt")
+    (tmp_path / "kickz_b2.txt").write_text("")
+    result = post("kick", tmp_path, "kick_b1.txt:kickz_b1.txt", "kick_b2.txt:kickz_b2.txt")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "is empty" in result.stderr
@@ -491,7 +528,7 @@ def test_enable_reads_ngspice_output(tmp_path, capsys, monkeypatch):
 def test_kick_reads_ngspice_output(tmp_path, capsys, monkeypatch):
     ngspice("kick_ring.sp", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code, figures, error = run(kick, capsys, "kick_b1.txt")
+    code, figures, error = run(kick, capsys, "kick_b1.txt:kickz_b1.txt")
     assert code == 0, error
     # the deck's ring decays by exp(-t / 20 ns) and Z by exp(-t / 1.5 us)
     assert figures["ring_db"] == pytest.approx(-21.71, abs=0.05)

@@ -8,16 +8,20 @@ RK k 0 1meg
 ROUT out 0 50
 RZ zf 0 1meg
 
+* a short record of the output and the pulse, and a long one of Z, as the LNA's kick bench writes them
 .control
 set num_threads=1
-tran 1n 5.02u 0 50p
-linearize
 set wr_singlescale
 set wr_vecnames
+tran 1n 80n 0 50p
+linearize
 let out = v(out)
-let zf = v(zf)
 let kick = v(k)
-wrdata kick_b1.txt out zf kick
+wrdata kick_b1.txt out kick
+tran 1n 5.02u 0 50p
+linearize
+let zf = v(zf)
+wrdata kickz_b1.txt zf
 .endc
 
 .end
