@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import re
 import subprocess
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from slatik.layout.geometry import DBU
+from slatik.sizing.point import read_printed
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -71,20 +71,3 @@ def simulate(config, bench, corners, names, defines=(), options=(), timeout=600,
     if not missed_rows:
         assert result.returncode == 0, result.stdout + result.stderr
     return {corner: parse_figures(result.stdout, bench, corner, names) for corner in corners}
-
-
-def read_printed(text, names):
-    """Values that an ngspice print line gives as NAME = VALUE."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise ValueError(f"ngspice printed {name} {len(matches)} times")
-        try:
-            value = float(matches[0])
-        except ValueError:
-            raise ValueError(f"cannot read {name} = {matches[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"cannot read {name} = {matches[0]!r}")
-        found[name] = value
-    return found

@@ -39,7 +39,7 @@ FIGURES = ("gm", "gmb", "gds", "sid", "rg", "sfl", "cdd", "cdg", "cds", "cgd", "
 BANDS = {1: (1.80e9, 1.84e9, 1.88e9), 2: (2.40e9, 2.44e9, 2.48e9)}
 
 
-class PointError(Exception):
+class PointError(ValueError):
     """An operating point or a noise record that cannot be read."""
 
 
