@@ -16,7 +16,8 @@ rs src rfin 50 dtemp={source_dtemp}
 rl rfout 0 50 noisy=0
 xdut rfin rfout en band ibias vdd 0 lna
 
-* no .save: with one, ngspice 45 reports an error on the integrated noise of .noise, which voids the run
+* inoise_total is not printed, but without it ngspice 45 stops the noise analysis for want of saved data
+.save inoise_spectrum inoise_total
 
 .control
 set num_threads=1

@@ -162,10 +162,10 @@ AC_MISS = ("listed miss: the hand calculation follows the feed at DC under an ev
 
 
 @pytest.mark.parametrize("variant, sides, gate, figure", [
-    pytest.param("double", 2, "GA", "rg_a_ohm", marks=pytest.mark.xfail(strict=False, reason=AC_MISS)),
+    pytest.param("double", 2, "GA", "rg_a_ohm", marks=pytest.mark.xfail(strict=True, reason=AC_MISS)),
     ("double", 2, "GB", "rg_b_ohm"),
     ("single", 1, "GA", "rg_a_ohm"),
-    pytest.param("single", 1, "GB", "rg_b_ohm", marks=pytest.mark.xfail(strict=False, reason=AC_MISS)),
+    pytest.param("single", 1, "GB", "rg_b_ohm", marks=pytest.mark.xfail(strict=True, reason=AC_MISS)),
 ])
 def test_rg_against_hand_calculation(runs, variant, sides, gate, figure):
     itf, found = runs
@@ -198,7 +198,7 @@ def predicted_step(found, itf, gate, reference):
 
 
 @pytest.mark.parametrize("reference", [
-    pytest.param("hand", marks=pytest.mark.xfail(strict=False, reason=STEP_MISS)),
+    pytest.param("hand", marks=pytest.mark.xfail(strict=True, reason=STEP_MISS)),
     "network",
 ])
 @pytest.mark.parametrize("figure", ["rg_a_ohm", "rg_b_ohm"])
