@@ -238,8 +238,8 @@ def test_noise_record_missing(tmp_path):
 
 
 def test_unknown_corner_fails(capsys):
-    assert point.main(["--corner", "nokit_corner"]) == 2
-    assert "no corner nokit_corner" in capsys.readouterr().err
+    assert point.main(["--corner", "nocorner"]) == 2
+    assert "no corner nocorner" in capsys.readouterr().err
 
 
 def test_run_fails_on_a_broken_schematic(tmp_path):

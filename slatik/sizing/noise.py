@@ -321,14 +321,11 @@ class Lna:
     def __post_init__(self):
         if not isinstance(self.m2, Device):
             raise ValueError(f"m2 must be a Device, not {self.m2!r}")
-        for name in DEVICES:
-            value = getattr(self, name)
-            if value is not None and not isinstance(value, Device):
-                raise ValueError(f"{name} must be a Device or None, not {value!r}")
-        for name in LINES:
-            value = getattr(self, name)
-            if value is not None and not isinstance(value, Line):
-                raise ValueError(f"{name} must be a Line or None, not {value!r}")
+        for names, kind in ((DEVICES, Device), (LINES, Line)):
+            for name in names:
+                value = getattr(self, name)
+                if value is not None and not isinstance(value, kind):
+                    raise ValueError(f"{name} must be a {kind.__name__} or None, not {value!r}")
         _positive("rs", self.rs)
         _positive("temperature", self.temperature)
         _number("frequency", self.frequency)
@@ -353,19 +350,12 @@ class Lna:
             for name in ("cin", "c3", "c4", "c10", "cout"):
                 if getattr(self, name) is not None:
                     raise ValueError(f"{name} blocks DC, so the model needs a frequency above zero")
-        if self._dc_load_y() == 0 and self.m2.gds == 0:
+        if self.load is None and self.m3 is None and self.m12 is None and self.m2.gds == 0:
             raise ValueError("node Y has no load and M2 no output conductance")
 
     @property
     def omega(self):
         return 2 * math.pi * self.frequency
-
-    def _dc_load_y(self):
-        total = 0.0 if self.load is None else 1 / self.load
-        for device in (self.m3, self.m12):
-            if device is not None:
-                total += device.effective + device.gds
-        return total
 
     # network
 

@@ -179,18 +179,6 @@ def model(values, frequency):
     return Lna(rs=RS, temperature=temperature, frequency=frequency, rl=RS, **parts, **ohms, **farads, **lines)
 
 
-def real_model(lna):
-    """The model as it stood before the band: every capacitance zero, gates held or coupled directly,
-    and Z held, so that M5, M6, M11, the header and the follower drop out."""
-    plain = {}
-    for name in ("m1", "m2", "m3", "m4", "m10", "m12"):
-        part = getattr(lna, name)
-        plain[name] = None if part is None else Device(part.gm, part.gmb, part.gds, part.gamma)
-    return replace(lna, frequency=0.0, cin=None, cout=None, c3=None, r3=None, c4=None, r4=None, c10=None, r10=None,
-                   m5=None, m11=None, m6=None, header=None, sense=None, m7=None, m8=None,
-                   g1=None, g2=None, g12=None, cas=None, g6=None, g8=None, **plain)
-
-
 def without_capacitance(lna):
     """The model with the devices' capacitances zero; the MIMs and bias lines stay."""
     plain = {}
@@ -198,6 +186,14 @@ def without_capacitance(lna):
         part = getattr(lna, name)
         plain[name] = None if part is None else Device(part.gm, part.gmb, part.gds, part.gamma)
     return replace(lna, **plain)
+
+
+def real_model(lna):
+    """The model as it stood before the band: every capacitance zero, gates held or coupled directly,
+    and Z held, so that M5, M6, M11, the header and the follower drop out."""
+    return replace(without_capacitance(lna), frequency=0.0, cin=None, cout=None, c3=None, r3=None, c4=None, r4=None,
+                   c10=None, r10=None, m5=None, m11=None, m6=None, header=None, sense=None, m7=None, m8=None,
+                   g1=None, g2=None, g12=None, cas=None, g6=None, g8=None)
 
 
 Z_SOURCES = ("m5", "m6", "m11", "header", "m7", "m8", "sense")
