@@ -7,7 +7,8 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings loop-margin pictures clean review lna-op noise-table noise-contributions lna-tune
+.PHONY: all layout netlist signoff test pytest rings loop-margin pictures clean review lna-op noise-table noise-contributions lna-tune \
+	sizing sizing-smoke
 
 all: layout netlist signoff
 
@@ -43,7 +44,12 @@ rings: layout | $(PYTHON)
 loop-margin: | $(PYTHON)
 	$(PYTHON) -m slatik.check.loop_margin --folder build/loop_margin --pending signoff/pending
 
-test: pytest rings signoff loop-margin
+# three trials of the corner-aware study, the first of them the schematic as drawn
+sizing-smoke: | $(PYTHON)
+	rm -rf build/sizing_smoke
+	$(PYTHON) -m slatik.sizing.optimise run sizing/corners.toml --folder build/sizing_smoke --trials 3
+
+test: pytest rings signoff loop-margin sizing-smoke
 
 # pictures of the catalogue for doc/primitives.rst, committed with their generator
 pictures: layout | $(PYTHON)
@@ -92,3 +98,15 @@ noise-contributions: | $(PYTHON)
 lna-tune: | $(PYTHON)
 	rm -rf build/tuning
 	$(PYTHON) -m slatik.sizing.tuning --folder build/tuning
+
+# both studies of doc/sizing.rst, run outside CI; a study's folder keeps its SQLite storage, so a second
+# run resumes it, and `make sizing` after `rm -rf build/sizing` repeats it
+STUDIES := corners tt
+
+sizing: | $(PYTHON)
+	mkdir -p build/sizing
+	for study in $(STUDIES); do \
+	  $(PYTHON) -m slatik.sizing.optimise run sizing/$$study.toml --folder build/sizing/$$study || exit 1; \
+	  $(PYTHON) -m slatik.sizing.optimise report sizing/$$study.toml --folder build/sizing/$$study \
+	    | tee build/sizing/$$study.report || exit 1; \
+	done

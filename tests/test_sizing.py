@@ -1,0 +1,287 @@
+import re
+import shutil
+import sqlite3
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from slatik.sizing import optimise, runner
+from slatik.sizing.optimise import Knob, Row, Settings, SizingError, Target
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
+
+
+# the stand-in: a divider whose output must stay at 0.6 V or more at every supply, drawing the least power.
+# 4 / (r + 4) >= 0.6 at 1.0 V holds for r <= 2.67 kohm, so r = 2 kohm is the optimum and r = 3 the best infeasible.
+class Divider:
+    objective = ("power_mw",)
+    supplies = {"low": 1.0, "mid": 1.2, "high": 1.4}
+
+    def __init__(self, deck=CASES / "divider.sp", start=1):
+        self.text = Path(deck).read_text()
+        self.rows = (Row("vout", "vout", "min", 0.6, 0.1),)
+        self.start = {"r1_k": start}
+
+    def jobs(self, key, values, folder, corner_names=None):
+        jobs = []
+        for name, vdd in self.supplies.items():
+            deck = re.sub(r"^\.param .*$", f".param vdd={vdd} r={values['r1_k']}", self.text, flags=re.MULTILINE)
+            jobs.append(runner.Job((key, name), Path(folder) / name, deck, "divider.sp"))
+        return jobs
+
+    def read(self, results):
+        by_corner = {}
+        for result in results:
+            if not result.ok:
+                raise SizingError(result.error)
+            values = dict(re.findall(r"^(\w+) = (\S+)", result.output, re.MULTILINE))
+            try:
+                by_corner[result.key[1]] = {"vout": float(values["vout"]), "power_mw": float(values["power_mw"])}
+            except (KeyError, ValueError) as error:
+                raise SizingError(f"cannot read {error}") from None
+        return by_corner
+
+
+def settings(trials=16, seed=3):
+    knob = Knob("r1_k", "int", 1, 8, (Target("r1", "r"),))
+    return Settings("divider", CASES / "divider.toml", CASES / "divider.sp", CASES / "divider.sp",
+                    ROOT / "signoff" / "lna.limits.toml", ("low", "mid", "high"), trials, 4, seed, 2, 60, 4, (knob,))
+
+
+def quiet(_):
+    pass
+
+
+@needs_ngspice
+def test_stand_in_reaches_known_optimum(tmp_path):
+    study = optimise.optimise(settings(), Divider(), tmp_path / "study", report=quiet)
+    best = optimise.chosen(study)
+    assert best.params == {"r1_k": 2}
+    assert all(value <= 0 for value in optimise.constraints_of(best))
+    # the worst power is at 1.4 V: 1.96 / 6 mW
+    assert best.value == pytest.approx(1.96 / 6, rel=1e-6)
+    infeasible = [trial for trial in study.trials if trial.params["r1_k"] == 3]
+    assert all(max(optimise.constraints_of(trial)) > 0 for trial in infeasible)
+
+
+@needs_ngspice
+def test_study_repeats_with_its_seed(tmp_path):
+    first = optimise.optimise(settings(trials=8), Divider(), tmp_path / "a", report=quiet)
+    again = optimise.optimise(replace(settings(trials=8), workers=1), Divider(), tmp_path / "b", report=quiet)
+    assert [trial.params for trial in first.trials] == [trial.params for trial in again.trials]
+
+
+@needs_ngspice
+def test_study_resumes_from_its_storage(tmp_path):
+    optimise.optimise(settings(trials=4), Divider(), tmp_path / "study", report=quiet)
+    study = optimise.optimise(settings(trials=8), Divider(), tmp_path / "study", report=quiet)
+    assert len(optimise.finished(study)) == 8
+    assert sqlite3.connect(tmp_path / "study" / "study.db").execute("select count(*) from trials").fetchone()[0] == 8
+
+
+@needs_ngspice
+def test_crashed_run_is_a_failed_trial(tmp_path):
+    lines = []
+    study = optimise.optimise(settings(trials=2), Divider(CASES / "broken.sp"), tmp_path / "study",
+                              report=lines.append)
+    assert [trial.state.name for trial in study.trials] == ["FAIL", "FAIL"]
+    assert optimise.chosen(study) is None
+    assert any("failed" in line for line in lines)
+
+
+@needs_ngspice
+def test_unparsable_output_is_a_failed_trial(tmp_path):
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text((CASES / "divider.sp").read_text().replace("print vout power_mw", 'echo "vout = 0.7V"'))
+    study = optimise.optimise(settings(trials=1), Divider(garbled), tmp_path / "study", report=quiet)
+    assert study.trials[0].state.name == "FAIL"
+    assert "cannot read" in study.trials[0].user_attrs["error"]
+
+
+@needs_ngspice
+def test_runner_refuses_deck_without_one_thread(tmp_path):
+    deck = (CASES / "divider.sp").read_text().replace("set num_threads=1\n", "")
+    result, = runner.run([runner.Job(("a",), tmp_path / "a", deck)], 1, 60)
+    assert not result.ok and "num_threads" in result.error
+
+
+def test_runner_refuses_shared_folder(tmp_path):
+    deck = (CASES / "divider.sp").read_text()
+    with pytest.raises(ValueError, match="folder"):
+        runner.run([runner.Job(("a",), tmp_path, deck), runner.Job(("b",), tmp_path, deck)], 1, 60)
+
+
+@needs_ngspice
+def test_runner_time_out_is_an_error(tmp_path):
+    deck = (CASES / "divider.sp").read_text().replace("op\n", "tran 1n 10m\n").replace("print vout power_mw", "")
+    result, = runner.run([runner.Job(("a",), tmp_path / "a", deck)], 1, 0.5)
+    assert not result.ok and "more than" in result.error
+
+
+# worst of corners
+
+@pytest.mark.parametrize("values", [(12.5, 11.9), (11.9, 12.5)])
+def test_worst_of_lower_bound_is_least(values):
+    assert optimise.worst(values, "min") == 11.9
+
+
+@pytest.mark.parametrize("values", [(7.2, 6.8), (6.8, 7.2)])
+def test_worst_of_upper_bound_is_greatest(values):
+    assert optimise.worst(values, "max") == 7.2
+
+
+@pytest.mark.parametrize("values", [(), (1.0, float("nan")), (1.0, None)])
+def test_worst_refuses_missing_or_garbled(values):
+    with pytest.raises(SizingError):
+        optimise.worst(values, "max")
+
+
+ROWS = (Row("s21_b1", "s21_b1_db", "min", 12.0, 1.0), Row("nf_b1", "nf_b1_db", "max", 7.0, 0.5))
+
+
+@pytest.mark.parametrize("order", [("tt", "slow"), ("slow", "tt")])
+def test_judge_takes_worst_corner_in_both_orders(order):
+    figures = {"tt": {"s21_b1_db": 14.0, "nf_b1_db": 6.5}, "slow": {"s21_b1_db": 12.5, "nf_b1_db": 6.9}}
+    verdict = optimise.judge({name: figures[name] for name in order}, ROWS, ("nf_b1_db",))
+    assert verdict.objective == 6.9
+    assert verdict.worst == {"s21_b1_db": 12.5, "nf_b1_db": 6.9}
+    assert verdict.feasible
+
+
+@pytest.mark.parametrize("s21, nf, feasible", [(12.001, 6.999, True), (11.999, 6.999, False), (12.001, 7.001, False)])
+def test_judge_just_past_each_limit(s21, nf, feasible):
+    verdict = optimise.judge({"tt": {"s21_b1_db": s21, "nf_b1_db": nf}}, ROWS, ("nf_b1_db",))
+    assert verdict.feasible is feasible
+
+
+def test_judge_refuses_missing_figure():
+    with pytest.raises(KeyError):
+        optimise.judge({"tt": {"s21_b1_db": 13.0}}, ROWS, ("nf_b1_db",))
+
+
+# the LNA's settings and schematic
+
+def test_rows_take_limits_from_specification():
+    rows = {row.name: row for row in optimise.rows(ROOT / "signoff" / "lna.limits.toml")}
+    assert (rows["s21_b1"].sense, rows["s21_b1"].limit) == ("min", 12.0)
+    assert (rows["nf_b2"].sense, rows["nf_b2"].limit) == ("max", 7.0)
+    assert (rows["i_on"].sense, rows["i_on"].limit) == ("max", 8.0)
+    assert (rows["saturation_margin"].sense, rows["saturation_margin"].limit) == ("min", 50.0)
+
+
+def test_rows_refuse_limits_without_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "s21_b1"\nfigure = "sp.s21_b1_db"\nmin = 12\n')
+    with pytest.raises(SizingError, match="no row"):
+        optimise.rows(limits)
+
+
+@pytest.mark.parametrize("name", ["corners.toml", "tt.toml"])
+def test_study_settings_load(name):
+    study = optimise.load(ROOT / "sizing" / name)
+    assert study.trials == 300 and study.seed == 5
+    problem = optimise.Lna(study)
+    assert set(problem.start) == {knob.name for knob in study.knobs}
+
+
+def test_start_point_writes_schematic_unchanged():
+    study = optimise.load(ROOT / "sizing" / "corners.toml")
+    problem = optimise.Lna(study)
+    assert optimise.apply(problem.text, study.knobs, problem.start) == problem.text
+
+
+def test_missing_bench_fails(tmp_path):
+    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), bench=tmp_path / "nobench.sp")
+    with pytest.raises(SizingError, match="no bench"):
+        optimise.Lna(study)
+
+
+def test_missing_schematic_fails(tmp_path):
+    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), schematic=tmp_path / "none.spice")
+    with pytest.raises(SizingError, match="no schematic"):
+        optimise.Lna(study)
+
+
+def test_missing_settings_fail_on_command_line(tmp_path, capsys):
+    assert optimise.main(["run", str(tmp_path / "none.toml"), "--folder", str(tmp_path)]) == 1
+    assert "no study settings" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails():
+    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), corners=("nokit_tt",))
+    with pytest.raises(SizingError, match="no corner nokit_tt"):
+        optimise.Lna(study)
+
+
+TEXT = """* lna
+.subckt lna A B
+xm2 Y G2 X VSS sg13_lv_nmos w=158u l=0.13u ng=79
+xr1 s1 VSS VSS rppd w=8u l=0.68u
+xrb1 sb1 VSS VSS rppd w=1u l=7.45u
+.ends
+"""
+FINGERS = Knob("m2", "int", 60, 110, (Target("xm2", "ng"), Target("xm2", "w", 2.0)))
+TIED = Knob("r1", "float", 0.4, 1.0, (Target("xr1", "l"), Target("xrb1", "l", 10.956)))
+
+
+def test_apply_sets_fingers_width_and_tied_replica():
+    text = optimise.apply(TEXT, (FINGERS, TIED), {"m2": 90, "r1": 0.8})
+    assert "xm2 Y G2 X VSS sg13_lv_nmos w=180u l=0.13u ng=90" in text
+    assert "xr1 s1 VSS VSS rppd w=8u l=0.8u" in text
+    # 0.8 * 10.956 = 8.7648 um, on the 5 nm grid
+    assert "xrb1 sb1 VSS VSS rppd w=1u l=8.765u" in text
+
+
+def test_start_refuses_disagreeing_targets():
+    text = TEXT.replace("l=7.45u", "l=8u")
+    with pytest.raises(SizingError, match="first target"):
+        optimise.start(text, TIED)
+
+
+@pytest.mark.parametrize("text, message", [
+    (TEXT.replace("xm2 ", "xm9 "), "0 times"),
+    (TEXT.replace(" ng=79", ""), "has no ng"),
+    (TEXT.replace("w=158u", "w=158"), "not written in um"),
+])
+def test_start_refuses_missing_or_garbled(text, message):
+    with pytest.raises(SizingError, match=message):
+        optimise.start(text, FINGERS)
+
+
+def test_mark_names_tool_and_replaces_older_note():
+    once = optimise.mark(TEXT, "lna-corners", 12, (FINGERS, TIED))
+    twice = optimise.mark(once, "lna-corners", 40, (FINGERS, TIED))
+    notes = [line for line in twice.splitlines() if line.startswith("* sizes of")]
+    assert notes == ["* sizes of xm2 xr1 xrb1 were written by slatik.sizing.optimise from study lna-corners, trial 40"]
+    assert twice.splitlines()[0] == "* lna"
+
+
+# the trial deck against the benches at tt, the second simulation of its figures
+
+@needs_ngspice
+def test_trial_figures_match_benches_at_tt(tmp_path):
+    from slatik.ngspice import batch
+    from slatik.sizing.point import corners, read_printed
+
+    study = optimise.load(ROOT / "sizing" / "corners.toml")
+    problem = optimise.Lna(study)
+    figures = optimise.evaluate(study, problem, problem.start, tmp_path / "trial", ["tt"])["tt"]
+    tt = corners(study.limits)["tt"]
+    printed = {}
+    for bench, names in (("lna_noise.sp", ["nf_b1_db", "nf_b2_db"]), ("lna_supply.sp", ["i_on_ma"]),
+                         ("lna_sp.sp", ["s21_b1_db", "s11_b2_db", "mu_min"])):
+        folder = tmp_path / bench
+        folder.mkdir()
+        text = (ROOT / "benches" / bench).read_text()
+        title, _, rest = text.partition("\n")
+        (folder / bench).write_text(f"{title}\n{tt.header()}.include {study.schematic}\n{rest}")
+        printed.update(read_printed(batch(folder, bench, 300), names))
+    assert figures["nf_b1_db"] == pytest.approx(printed["nf_b1_db"], abs=0.01)
+    assert figures["nf_b2_db"] == pytest.approx(printed["nf_b2_db"], abs=0.01)
+    assert figures["i_on_ma"] == pytest.approx(printed["i_on_ma"], abs=0.01)
+    assert figures["s21_b1_db"] == pytest.approx(printed["s21_b1_db"], abs=0.001)
+    assert figures["s11_b2_db"] == pytest.approx(printed["s11_b2_db"], abs=0.001)
+    assert figures["mu_min"] == pytest.approx(printed["mu_min"], abs=0.001)
