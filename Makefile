@@ -7,7 +7,7 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings loop-margin pictures clean review lna-op noise-table noise-contributions lna-tune
+.PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op noise-table noise-contributions lna-tune
 
 all: layout netlist signoff
 
@@ -43,7 +43,12 @@ rings: layout | $(PYTHON)
 loop-margin: | $(PYTHON)
 	$(PYTHON) -m slatik.check.loop_margin --folder build/loop_margin --pending signoff/pending
 
-test: pytest rings signoff loop-margin
+# a miss below 50 mV fails only while signoff/pending does not list check:saturation_margin; a run that
+# cannot be made or read fails either way
+saturation-margin: | $(PYTHON)
+	$(PYTHON) -m slatik.check.saturation --folder build/saturation --pending signoff/pending
+
+test: pytest rings signoff loop-margin saturation-margin
 
 # pictures of the catalogue for doc/primitives.rst, committed with their generator
 pictures: layout | $(PYTHON)

@@ -20,7 +20,7 @@ Every primitive takes a `klayout.db.Layout` and its parameters in um, creates on
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python packages are installed into `build/venv` from requirements.txt.
 
     make          # builds every layout and netlist and runs the sign-off of the catalogue and the LNA
-    make test     # runs pytest, the guard-ring and loop-margin checks and every signoff run that CI runs
+    make test     # runs pytest, the guard-ring, loop-margin and saturation-margin checks and every signoff run that CI runs
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, `make lna-op` prints the LNA's operating point at tt and `make lna-tune` the peak of its gain at each BAND setting at the five corners (doc/lna.rst), `make noise-table` prints the noise model beside ngspice's noise of each part at tt and ss_hot_low, and `make noise-contributions` the noise figure with Rf shorted and without the M10 and M11 branch (doc/noise_model.rst).
 
@@ -38,7 +38,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
 | slatik/sizing/ | the LNA's noise model at the analysis frequency, the reader of its operating point from ngspice and the noise study (doc/noise_model.rst), and the sweep of its tuning by BAND (doc/lna.rst) |
 | slatik/bench/ | post-processing of the LNA's enable and kick benches, run by signoff after each run of the deck |
-| slatik/check/ | the guard-ring check of the layout (`make rings`) and the LNA's loop-margin check (`make loop-margin`) |
+| slatik/check/ | the guard-ring check of the layout (`make rings`), the LNA's loop-margin check (`make loop-margin`) and its saturation-margin check (`make saturation-margin`), which holds Vds - Vdsat of every signal-path device to 50 mV at the five corners and both BAND settings on the schematic |
 | cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose first-point sizes came from exploratory searches (doc/lna.rst) |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
