@@ -1,5 +1,3 @@
-"""The saturation-margin check: its limit, its picks, its failures on bad input and a missing device,
-the pending rule, and the LNA at tt against the operating-point deck."""
 import pytest
 
 from slatik.check import saturation
