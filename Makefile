@@ -7,8 +7,8 @@ CELLS := nmos_device pmos_device nmos_pair pmos_pair nmos_mirror pmos_mirror pta
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
-.PHONY: all layout netlist signoff test pytest rings loop-margin pictures clean review lna-op noise-table noise-contributions lna-tune \
-	sizing sizing-smoke
+.PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op \
+	noise-table noise-contributions lna-tune sizing sizing-smoke
 
 all: layout netlist signoff
 
@@ -44,12 +44,17 @@ rings: layout | $(PYTHON)
 loop-margin: | $(PYTHON)
 	$(PYTHON) -m slatik.check.loop_margin --folder build/loop_margin --pending signoff/pending
 
+# a miss below 50 mV fails only while signoff/pending does not list check:saturation_margin; a run that
+# cannot be made or read fails either way
+saturation-margin: | $(PYTHON)
+	$(PYTHON) -m slatik.check.saturation --folder build/saturation --pending signoff/pending
+
 # three trials of the corner-aware study, the first of them the schematic as drawn
 sizing-smoke: | $(PYTHON)
 	rm -rf build/sizing_smoke
 	$(PYTHON) -m slatik.sizing.optimise run sizing/corners.toml --folder build/sizing_smoke --trials 3
 
-test: pytest rings signoff loop-margin sizing-smoke
+test: pytest rings signoff loop-margin saturation-margin sizing-smoke
 
 # pictures of the catalogue for doc/primitives.rst, committed with their generator
 pictures: layout | $(PYTHON)

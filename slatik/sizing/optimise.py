@@ -259,7 +259,7 @@ def control():
     lines = ["set num_threads=1"]
     for band, (low, high) in BANDS.items():
         tag = f"b{band + 1}"
-        lines += [f"alterparam band={band}", "reset", "op", *saturation.control(band, PREFIX),
+        lines += [f"alterparam band={band}", "reset", "op", *saturation.control(band + 1, PREFIX),
                   f"sp lin 3 {low:g} {high:g} 1",
                   "let kelvin = $temp + 273.15",
                   f"let s21_{tag}_db = vecmin(db(s_2_1))",
@@ -298,7 +298,7 @@ def figures(output):
     names += ["mu_b1", "mu_b2", "i_on_b1_ma", "i_on_b2_ma"]
     try:
         values = read_printed(output, names)
-        margins = saturation.read(output, list(BANDS))
+        margins = saturation.read(output, [band + 1 for band in BANDS])
     except PointError as error:
         raise SizingError(str(error)) from None
     found = {name: values[name] for name in names if not name.startswith(("mu_", "i_on_"))}
@@ -306,7 +306,7 @@ def figures(output):
     found["i_on_ma"] = max(values["i_on_b1_ma"], values["i_on_b2_ma"])
     least = saturation.least(margins)
     found[MARGIN] = least.volts * 1e3
-    found["margin_device"] = f"{least.device} b{least.band + 1}"
+    found["margin_device"] = f"{least.device} b{least.band}"
     return found
 
 
