@@ -60,11 +60,11 @@ def test_stand_in_reaches_known_optimum(tmp_path):
     study = optimise.optimise(settings(), Divider(), tmp_path / "study", report=quiet)
     best = optimise.chosen(study)
     assert best.params == {"r1_k": 2}
-    assert all(value <= 0 for value in optimise.constraints_of(best))
+    assert all(value <= 0 for value in optimise.violations(best))
     # the worst power is at 1.4 V: 1.96 / 6 mW
     assert best.value == pytest.approx(1.96 / 6, rel=1e-6)
     infeasible = [trial for trial in study.trials if trial.params["r1_k"] == 3]
-    assert all(max(optimise.constraints_of(trial)) > 0 for trial in infeasible)
+    assert all(max(optimise.violations(trial)) > 0 for trial in infeasible)
 
 
 @needs_ngspice
@@ -285,3 +285,38 @@ def test_trial_figures_match_benches_at_tt(tmp_path):
     assert figures["s21_b1_db"] == pytest.approx(printed["s21_b1_db"], abs=0.001)
     assert figures["s11_b2_db"] == pytest.approx(printed["s11_b2_db"], abs=0.001)
     assert figures["mu_min"] == pytest.approx(printed["mu_min"], abs=0.001)
+
+
+# the front of a study of two objectives
+
+class Traded:
+    objective = ("nf_b1_db",)
+    trade = ("margin_mv", "max")
+    rows = (Row("s21_b1", "s21_b1_db", "min", 12.0, 1.0), Row("nf_b1", "nf_b1_db", "max", 7.0, 0.5),
+            Row("saturation_margin", "margin_mv", "min", 50.0, 10.0))
+
+
+def traded_study(points):
+    import optuna
+    from optuna.distributions import IntDistribution
+    study = optuna.create_study(directions=["minimize", "maximize"])
+    for number, (nf, margin, s21) in enumerate(points):
+        worst_of = {"s21_b1_db": s21, "nf_b1_db": nf, "margin_mv": margin}
+        study.add_trial(optuna.trial.create_trial(
+            params={"x": number}, distributions={"x": IntDistribution(0, 10)}, values=[nf, margin],
+            user_attrs={"objective": nf, "worst": worst_of,
+                        "violations": [row.violation(worst_of[row.figure]) for row in Traded.rows]}))
+    return study
+
+
+POINTS = {"a": (6.8, 40.0, 13.0), "b": (7.0, 55.0, 13.0), "c": (7.1, 50.0, 13.0), "d": (6.5, 60.0, 11.5)}
+
+
+@pytest.mark.parametrize("order", ["abcd", "dcba"])
+def test_front_keeps_undominated_points_holding_other_rows(order):
+    study = traded_study([POINTS[name] for name in order])
+    kept = [(trial.user_attrs["objective"], trial.user_attrs["worst"]["margin_mv"])
+            for trial in optimise.front(study, Traded)]
+    # c is beaten by b in both; d misses S21
+    assert kept == [(6.8, 40.0), (7.0, 55.0)]
+    assert optimise.chosen(study).user_attrs["objective"] == 7.0

@@ -80,6 +80,7 @@ class Settings:
     timeout: float
     startup: int
     knobs: tuple
+    pareto: bool = False
 
 
 def _path(value, base):
@@ -120,7 +121,7 @@ def load(path, root=ROOT):
         settings = Settings(
             data["name"], path, _path(data["schematic"], root), _path(data["bench"], root), _path(data["limits"], root),
             tuple(data["corners"]), int(data["trials"]), int(data["batch"]), int(data["seed"]), int(data["workers"]),
-            float(data["timeout"]), int(data.get("startup", 10)), knobs)
+            float(data["timeout"]), int(data.get("startup", 10)), knobs, bool(data.get("pareto", False)))
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
     except KeyError as error:
@@ -351,6 +352,8 @@ class Lna:
     """The LNA as the optimiser's problem: one deck a corner, built from the sp bench with the trial's schematic."""
 
     objective = OBJECTIVE
+    # the figure that a study of two objectives trades against the objective, and its sense
+    trade = (MARGIN, "max")
 
     def __init__(self, settings):
         self.settings = settings
@@ -388,8 +391,17 @@ class Lna:
 
 # the study
 
-def constraints_of(trial):
-    return list(trial.constraints.values()) or [1.0]
+def violations(trial):
+    """The trial's violation of every row; a trial that holds none fails them all."""
+    return trial.user_attrs.get("violations") or list(trial.constraints.values()) or [math.inf]
+
+
+def objective_of(trial):
+    return trial.user_attrs.get("objective", trial.values[0] if trial.values else math.inf)
+
+
+def feasible(trial):
+    return all(value <= 0 for value in violations(trial))
 
 
 def _sampler(settings):
@@ -401,8 +413,9 @@ def _sampler(settings):
 def open_study(settings, storage):
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
+    directions = ["minimize", "maximize"] if settings.pareto else ["minimize"]
     return optuna.create_study(study_name=settings.name, storage=storage, sampler=_sampler(settings),
-                               direction="minimize", load_if_exists=True)
+                               directions=directions, load_if_exists=True)
 
 
 def storage_url(folder, storage=None):
@@ -418,15 +431,14 @@ def finished(study):
 def progress(study, total):
     import optuna
     done = finished(study)
-    feasible = [trial for trial in done if trial.state == optuna.trial.TrialState.COMPLETE
-                and all(value <= 0 for value in constraints_of(trial))]
+    met = [trial for trial in done if trial.state == optuna.trial.TrialState.COMPLETE and feasible(trial)]
     failed = sum(trial.state == optuna.trial.TrialState.FAIL for trial in done)
-    line = f"trials {len(done)}/{total}, feasible {len(feasible)}, failed {failed}"
+    line = f"trials {len(done)}/{total}, feasible {len(met)}, failed {failed}"
     best = chosen(study)
     if best is not None:
         worst_of = best.user_attrs["worst"]
         figures_text = ", ".join(f"{name} {value:.2f}" for name, value in worst_of.items())
-        label = "best" if best in feasible else "least violation"
+        label = "best" if feasible(best) else "least violation"
         line += f"; {label}: trial {best.number}, worst {figures_text}"
     return line
 
@@ -438,10 +450,10 @@ def chosen(study):
                 if trial.state == optuna.trial.TrialState.COMPLETE]
     if not complete:
         return None
-    feasible = [trial for trial in complete if all(value <= 0 for value in constraints_of(trial))]
-    if feasible:
-        return min(feasible, key=lambda trial: (trial.value, trial.number))
-    return min(complete, key=lambda trial: (sum(max(value, 0) for value in constraints_of(trial)), trial.number))
+    met = [trial for trial in complete if feasible(trial)]
+    if met:
+        return min(met, key=lambda trial: (objective_of(trial), trial.number))
+    return min(complete, key=lambda trial: (sum(max(value, 0) for value in violations(trial)), trial.number))
 
 
 def optimise(settings, problem, folder, storage=None, trials=None, report=print):
@@ -479,9 +491,18 @@ def optimise(settings, problem, folder, storage=None, trials=None, report=print)
                 continue
             trial.set_user_attr("figures", by_corner)
             trial.set_user_attr("worst", verdict.worst)
-            for row, violation in zip(problem.rows, verdict.constraints):
+            trial.set_user_attr("objective", verdict.objective)
+            trial.set_user_attr("violations", list(verdict.constraints))
+            values = verdict.objective
+            kept = zip(problem.rows, verdict.constraints)
+            if settings.pareto:
+                # the two objectives leave their own rows out of the constraints
+                traded = set(problem.objective) | {problem.trade[0]}
+                kept = [(row, violation) for row, violation in kept if row.figure not in traded]
+                values = (verdict.objective, verdict.worst[problem.trade[0]])
+            for row, violation in kept:
                 trial.set_constraint(row.name, violation)
-            study.tell(trial, verdict.objective)
+            study.tell(trial, values)
         report(progress(study, total))
     return study
 
@@ -499,6 +520,35 @@ def figure_table(by_corner, row_list):
     if all("margin_device" in by_corner[corner] for corner in corners_seen):
         lines.append(f"{'least at':<12}" + "".join(f"{by_corner[corner]['margin_device']:>14}"
                                                    for corner in corners_seen))
+    return "\n".join(lines)
+
+
+def front(study, problem):
+    """The trials that hold every row but the two objectives' and that no other such trial betters in both."""
+    import optuna
+    figure, sense = problem.trade
+    sign = 1 if sense == "max" else -1
+    traded = set(problem.objective) | {figure}
+    others = [index for index, row in enumerate(problem.rows) if row.figure not in traded]
+    kept = [trial for trial in study.get_trials(deepcopy=False) if trial.state == optuna.trial.TrialState.COMPLETE
+            and all(violations(trial)[index] <= 0 for index in others)]
+
+    def score(trial):
+        return trial.user_attrs["objective"], sign * trial.user_attrs["worst"][figure]
+
+    def beaten(trial):
+        nf, trade = score(trial)
+        return any(other_nf <= nf and other_trade >= trade and (other_nf, other_trade) != (nf, trade)
+                   for other_nf, other_trade in map(score, kept))
+    return sorted((trial for trial in kept if not beaten(trial)), key=lambda trial: score(trial)[1])
+
+
+def front_table(study, problem):
+    figure = problem.trade[0]
+    lines = [f"front: {' / '.join(problem.objective)} worst against {figure} worst, rows other than these held",
+             "trial   objective   " + figure]
+    for trial in front(study, problem):
+        lines.append(f"{trial.number:5d} {trial.user_attrs['objective']:11.3f} {trial.user_attrs['worst'][figure]:11.2f}")
     return "\n".join(lines)
 
 
@@ -536,12 +586,13 @@ def main(argv=None):
         if args.action == "report":
             print(progress(study, len(finished(study))))
             print("knobs: " + ", ".join(f"{name} {value:g}" for name, value in best.params.items()))
-            first = [trial for trial in finished(study) if trial.constraints
-                     and all(value <= 0 for value in constraints_of(trial))]
+            first = [trial for trial in finished(study) if feasible(trial)]
             runs = len(settings.corners)
             print("first feasible: " + (f"trial {first[0].number}, after {(first[0].number + 1) * runs} ngspice runs"
                                         if first else "none"))
             by_corner = evaluate(settings, problem, best.params, args.folder / "chosen", list(problem.known))
+            if settings.pareto:
+                print(front_table(study, problem))
             print(f"trial {best.number} at every locked corner:")
             print(figure_table(by_corner, problem.rows))
             return 0
