@@ -60,11 +60,11 @@ def test_stand_in_reaches_known_optimum(tmp_path):
     study = optimise.optimise(settings(), Divider(), tmp_path / "study", report=quiet)
     best = optimise.chosen(study)
     assert best.params == {"r1_k": 2}
-    assert all(value <= 0 for value in optimise.violations(best))
+    assert all(value <= 0 for value in optimise.violations(best).values())
     # the worst power is at 1.4 V: 1.96 / 6 mW
     assert best.value == pytest.approx(1.96 / 6, rel=1e-6)
     infeasible = [trial for trial in study.trials if trial.params["r1_k"] == 3]
-    assert all(max(optimise.violations(trial)) > 0 for trial in infeasible)
+    assert all(max(optimise.violations(trial).values()) > 0 for trial in infeasible)
 
 
 @needs_ngspice
@@ -305,7 +305,7 @@ def traded_study(points):
         study.add_trial(optuna.trial.create_trial(
             params={"x": number}, distributions={"x": IntDistribution(0, 10)}, values=[nf, margin],
             user_attrs={"objective": nf, "worst": worst_of,
-                        "violations": [row.violation(worst_of[row.figure]) for row in Traded.rows]}))
+                        "violations": {row.name: row.violation(worst_of[row.figure]) for row in Traded.rows}}))
     return study
 
 
@@ -320,3 +320,18 @@ def test_front_keeps_undominated_points_holding_other_rows(order):
     # c is beaten by b in both; d misses S21
     assert kept == [(6.8, 40.0), (7.0, 55.0)]
     assert optimise.chosen(study).user_attrs["objective"] == 7.0
+
+
+@pytest.mark.parametrize("order", ["ec", "ce"])
+def test_chosen_never_trades_a_constraint_for_the_objective(order):
+    # e misses only the margin, by 0.5 of its scale; c misses only the noise row, by 1.2 of its scale
+    points = {"e": (6.9, 45.0, 13.0), "c": (7.6, 50.0, 13.0)}
+    study = traded_study([points[name] for name in order])
+    assert optimise.chosen(study).user_attrs["objective"] == 6.9
+    assert optimise.chosen(study, ("nf_b1",)).user_attrs["objective"] == 7.6
+
+
+def test_chosen_takes_least_violation_when_every_trial_misses_a_constraint():
+    study = traded_study([(6.9, 45.0, 11.0), (7.2, 30.0, 13.0)])
+    # the first misses S21 by 1.0 and the margin by 0.5, the second the noise by 0.4 and the margin by 2.0
+    assert optimise.chosen(study, ("nf_b1",)).user_attrs["objective"] == 6.9

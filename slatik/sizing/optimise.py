@@ -392,16 +392,17 @@ class Lna:
 # the study
 
 def violations(trial):
-    """The trial's violation of every row; a trial that holds none fails them all."""
-    return trial.user_attrs.get("violations") or list(trial.constraints.values()) or [math.inf]
+    """The trial's violation of each row by name; a trial that holds none fails an unnamed row."""
+    return trial.user_attrs.get("violations") or trial.constraints or {"": math.inf}
 
 
 def objective_of(trial):
     return trial.user_attrs.get("objective", trial.values[0] if trial.values else math.inf)
 
 
-def feasible(trial):
-    return all(value <= 0 for value in violations(trial))
+def feasible(trial, besides=()):
+    """Whether the trial holds every row, or every row but those named in besides."""
+    return all(value <= 0 for name, value in violations(trial).items() if name not in besides)
 
 
 def _sampler(settings):
@@ -428,32 +429,41 @@ def finished(study):
     return [trial for trial in study.get_trials(deepcopy=False) if trial.state in states]
 
 
-def progress(study, total):
+def objective_rows(problem):
+    return tuple(row.name for row in problem.rows if row.figure in problem.objective)
+
+
+def progress(study, total, besides=()):
     import optuna
     done = finished(study)
     met = [trial for trial in done if trial.state == optuna.trial.TrialState.COMPLETE and feasible(trial)]
     failed = sum(trial.state == optuna.trial.TrialState.FAIL for trial in done)
     line = f"trials {len(done)}/{total}, feasible {len(met)}, failed {failed}"
-    best = chosen(study)
+    best = chosen(study, besides)
     if best is not None:
         worst_of = best.user_attrs["worst"]
         figures_text = ", ".join(f"{name} {value:.2f}" for name, value in worst_of.items())
-        label = "best" if feasible(best) else "least violation"
+        label = ("best" if feasible(best) else "best holding the other rows" if feasible(best, besides)
+                 else "least violation")
         line += f"; {label}: trial {best.number}, worst {figures_text}"
     return line
 
 
-def chosen(study):
-    """The feasible trial with the least objective, or, with none feasible, the one with the least violation."""
+def chosen(study, objective_rows=()):
+    """The feasible trial with the least objective. With none feasible, the least objective of the trials that
+    hold every row but the objective's own, so that a constraint is never traded for the objective, and with
+    none of those either, the trial with the least violation."""
     import optuna
     complete = [trial for trial in study.get_trials(deepcopy=False)
                 if trial.state == optuna.trial.TrialState.COMPLETE]
     if not complete:
         return None
-    met = [trial for trial in complete if feasible(trial)]
-    if met:
-        return min(met, key=lambda trial: (objective_of(trial), trial.number))
-    return min(complete, key=lambda trial: (sum(max(value, 0) for value in violations(trial)), trial.number))
+    for besides in ((), tuple(objective_rows)):
+        met = [trial for trial in complete if feasible(trial, besides)]
+        if met:
+            return min(met, key=lambda trial: (objective_of(trial), trial.number))
+    return min(complete, key=lambda trial: (sum(max(value, 0) for value in violations(trial).values()),
+                                            trial.number))
 
 
 def optimise(settings, problem, folder, storage=None, trials=None, report=print):
@@ -492,7 +502,7 @@ def optimise(settings, problem, folder, storage=None, trials=None, report=print)
             trial.set_user_attr("figures", by_corner)
             trial.set_user_attr("worst", verdict.worst)
             trial.set_user_attr("objective", verdict.objective)
-            trial.set_user_attr("violations", list(verdict.constraints))
+            trial.set_user_attr("violations", {row.name: value for row, value in zip(problem.rows, verdict.constraints)})
             values = verdict.objective
             kept = zip(problem.rows, verdict.constraints)
             if settings.pareto:
@@ -503,7 +513,7 @@ def optimise(settings, problem, folder, storage=None, trials=None, report=print)
             for row, violation in kept:
                 trial.set_constraint(row.name, violation)
             study.tell(trial, values)
-        report(progress(study, total))
+        report(progress(study, total, objective_rows(problem)))
     return study
 
 
@@ -529,9 +539,9 @@ def front(study, problem):
     figure, sense = problem.trade
     sign = 1 if sense == "max" else -1
     traded = set(problem.objective) | {figure}
-    others = [index for index, row in enumerate(problem.rows) if row.figure not in traded]
+    besides = tuple(row.name for row in problem.rows if row.figure in traded)
     kept = [trial for trial in study.get_trials(deepcopy=False) if trial.state == optuna.trial.TrialState.COMPLETE
-            and all(violations(trial)[index] <= 0 for index in others)]
+            and feasible(trial, besides)]
 
     def score(trial):
         return trial.user_attrs["objective"], sign * trial.user_attrs["worst"][figure]
@@ -576,15 +586,15 @@ def main(argv=None):
         problem = Lna(settings)
         if args.action == "run":
             study = optimise(settings, problem, args.folder, args.storage, args.trials)
-            if chosen(study) is None:
+            if chosen(study, objective_rows(problem)) is None:
                 raise SizingError("no trial of the study completed")
             return 0
         study = open_study(settings, storage_url(args.folder, args.storage))
-        best = chosen(study)
+        best = chosen(study, objective_rows(problem))
         if best is None:
             raise SizingError(f"study {settings.name} in {args.folder} has no completed trial")
         if args.action == "report":
-            print(progress(study, len(finished(study))))
+            print(progress(study, len(finished(study)), objective_rows(problem)))
             print("knobs: " + ", ".join(f"{name} {value:g}" for name, value in best.params.items()))
             first = [trial for trial in finished(study) if feasible(trial)]
             runs = len(settings.corners)
