@@ -596,10 +596,11 @@ def main(argv=None):
         if args.action == "report":
             print(progress(study, len(finished(study)), objective_rows(problem)))
             print("knobs: " + ", ".join(f"{name} {value:g}" for name, value in best.params.items()))
-            first = [trial for trial in finished(study) if feasible(trial)]
             runs = len(settings.corners)
-            print("first feasible: " + (f"trial {first[0].number}, after {(first[0].number + 1) * runs} ngspice runs"
-                                        if first else "none"))
+            for label, besides in (("feasible", ()), ("holding every row but the objective's", objective_rows(problem))):
+                first = [trial for trial in finished(study) if feasible(trial, besides)]
+                print(f"first {label}: " + (f"trial {first[0].number}, after {(first[0].number + 1) * runs} "
+                                            "ngspice runs" if first else "none"))
             by_corner = evaluate(settings, problem, best.params, args.folder / "chosen", list(problem.known))
             if settings.pareto:
                 print(front_table(study, problem))
