@@ -8,7 +8,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
 .PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op \
-	noise-table noise-contributions lna-tune sizing sizing-smoke
+	noise-table noise-contributions lna-tune sizing sizing-smoke \
+	sizing-attempts studies
 
 all: layout netlist signoff
 
@@ -107,11 +108,20 @@ lna-tune: | $(PYTHON)
 # both studies of doc/sizing.rst, run outside CI; a study's folder keeps its SQLite storage, so a second
 # run resumes it, and `make sizing` after `rm -rf build/sizing` repeats it
 STUDIES := corners tt
+# the second and third attempts at the noise rows, doc/sizing.rst section Attempts
+ATTEMPTS := corners_wide front
 
 sizing: | $(PYTHON)
+	$(MAKE) studies LIST="$(STUDIES)"
+
+sizing-attempts: | $(PYTHON)
+	$(MAKE) studies LIST="$(ATTEMPTS)"
+
+studies:
 	mkdir -p build/sizing
-	for study in $(STUDIES); do \
+	for study in $(LIST); do \
 	  $(PYTHON) -m slatik.sizing.optimise run sizing/$$study.toml --folder build/sizing/$$study || exit 1; \
 	  $(PYTHON) -m slatik.sizing.optimise report sizing/$$study.toml --folder build/sizing/$$study \
-	    | tee build/sizing/$$study.report || exit 1; \
+	    > build/sizing/$$study.report || exit 1; \
+	  cat build/sizing/$$study.report; \
 	done

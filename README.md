@@ -20,9 +20,10 @@ Every primitive takes a `klayout.db.Layout` and its parameters in um, creates on
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. Python packages are installed into `build/venv` from requirements.txt.
 
     make          # builds every layout and netlist and runs the sign-off of the catalogue and the LNA
-    make test     # runs pytest, the guard-ring, loop-margin and saturation-margin checks and every signoff run that CI runs
+    make test     # runs pytest, the guard-ring, loop-margin and saturation-margin checks, a three-trial run of the
+                  # corner optimiser and every signoff run that CI runs
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, `make lna-op` prints the LNA's operating point at tt and `make lna-tune` the peak of its gain at each BAND setting at the five corners (doc/lna.rst), `make noise-table` prints the noise model beside ngspice's noise of each part at tt and ss_hot_low, and `make noise-contributions` the noise figure with Rf shorted and without the M10 and M11 branch (doc/noise_model.rst).
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, `make lna-op` prints the LNA's operating point at tt and `make lna-tune` the peak of its gain at each BAND setting at the five corners (doc/lna.rst), `make noise-table` prints the noise model beside ngspice's noise of each part at tt and ss_hot_low, and `make noise-contributions` the noise figure with Rf shorted and without the M10 and M11 branch (doc/noise_model.rst). `make sizing` runs the corner optimiser's two studies, over the five corners and at tt alone, and prints each chosen point's figures at every corner (doc/sizing.rst); it takes about half an hour on 8 cores.
 
 ## Sign-off
 
@@ -36,7 +37,8 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/netlist.py | reader for the subcircuits in cells/ |
 | slatik/ngspice.py | ngspice in batch mode on one deck in its run folder, used by the sizing tools and the loop-margin check |
 | slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
-| slatik/sizing/ | the LNA's noise model at the analysis frequency, the reader of its operating point from ngspice and the noise study (doc/noise_model.rst), and the sweep of its tuning by BAND (doc/lna.rst) |
+| slatik/sizing/ | the LNA's noise model at the analysis frequency, the reader of its operating point from ngspice and the noise study (doc/noise_model.rst), the sweep of its tuning by BAND (doc/lna.rst), and the corner optimiser with its batch ngspice runner (doc/sizing.rst) |
+| sizing/ | the settings and knobs of the corner optimiser's studies |
 | slatik/bench/ | post-processing of the LNA's enable and kick benches, run by signoff after each run of the deck |
 | slatik/check/ | the guard-ring check of the layout (`make rings`), the LNA's loop-margin check (`make loop-margin`) and its saturation-margin check (`make saturation-margin`), which holds Vds - Vdsat of every signal-path device to 50 mV at the five corners and both BAND settings on the schematic |
 | cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose first-point sizes came from exploratory searches (doc/lna.rst) |
