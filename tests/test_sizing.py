@@ -335,3 +335,45 @@ def test_chosen_takes_least_violation_when_every_trial_misses_a_constraint():
     study = traded_study([(6.9, 45.0, 11.0), (7.2, 30.0, 13.0)])
     # the first misses S21 by 1.0 and the margin by 0.5, the second the noise by 0.4 and the margin by 2.0
     assert optimise.chosen(study, ("nf_b1",)).user_attrs["objective"] == 6.9
+
+
+# rows held at some corners, and the tilt of S21 across a band
+
+CENTRE = Row("centre_b1", "tilt_b1_db", "max", 0.0, 0.5, ("tt",))
+
+
+def test_row_held_at_its_own_corners_only():
+    figures = {"tt": {"tilt_b1_db": -0.2, "nf_b1_db": 6.5}, "slow": {"tilt_b1_db": 1.5, "nf_b1_db": 6.9}}
+    verdict = optimise.judge(figures, (CENTRE,), ("nf_b1_db",))
+    assert verdict.worst == {"tilt_b1_db": -0.2} and verdict.feasible
+
+
+def test_row_at_a_corner_not_run_fails():
+    with pytest.raises(SizingError, match="did not run"):
+        optimise.judge({"slow": {"tilt_b1_db": 0.0, "nf_b1_db": 6.5}}, (CENTRE,), ("nf_b1_db",))
+
+
+def printed(low, centre, high):
+    from slatik.check.saturation import DEVICES
+    values = {"mu_b1": 1.2, "mu_b2": 1.1, "i_on_b1_ma": 6.0, "i_on_b2_ma": 7.0}
+    for band in (1, 2):
+        values.update({f"s21_b{band}_db": min(low, centre, high), f"s11_b{band}_db": -12.0, f"nf_b{band}_db": 6.5,
+                       f"s21_low_b{band}_db": low, f"s21_centre_b{band}_db": centre, f"s21_high_b{band}_db": high})
+        values.update({f"{name}_margin_b{band}": 0.06 + 0.001 * index for index, name in enumerate(DEVICES)})
+    return "\n".join(f"{name} = {value:e}" for name, value in values.items()) + "\n"
+
+
+@pytest.mark.parametrize("low, high", [(13.5, 13.9), (13.9, 13.5)])
+def test_tilt_is_the_higher_edge_above_the_centre(low, high):
+    figures = optimise.figures(printed(low, 14.0, high))
+    assert figures["tilt_b1_db"] == pytest.approx(-0.1)
+    assert figures["i_on_ma"] == 7.0 and figures["mu_min"] == 1.1
+    assert figures["margin_mv"] == pytest.approx(60.0) and figures["margin_device"] == "m1 b1"
+
+
+def test_figures_refuse_missing_or_garbled_output():
+    text = printed(13.5, 14.0, 13.9)
+    with pytest.raises(SizingError):
+        optimise.figures(text.replace("s21_centre_b2_db", "s21_centre_b3_db"))
+    with pytest.raises(SizingError):
+        optimise.figures(text.replace("i_on_b1_ma = 6.000000e+00", "i_on_b1_ma = six"))

@@ -58,6 +58,8 @@ class Row:
     sense: str
     limit: float
     scale: float
+    # the corners at which the row holds; every corner where None
+    corners: tuple | None = None
 
     def violation(self, value):
         """How far a value lies outside the row, in units of the row's scale; negative inside."""
@@ -253,6 +255,9 @@ def rows(limits):
         sense = "min" if "min" in entry else "max"
         found.append(Row(name, figure, sense, float(entry[sense]), scale))
     found.append(Row("saturation_margin", MARGIN, "min", saturation.LIMIT_V * 1e3, 10.0))
+    # the project's own: S21 at the band's centre at least at its edges at tt, so that the peak lies in the band
+    for band in (1, 2):
+        found.append(Row(f"centre_b{band}", f"tilt_b{band}_db", "max", 0.0, 0.5, ("tt",)))
     return tuple(found)
 
 
@@ -266,7 +271,10 @@ def control():
                   f"let s21_{tag}_db = vecmin(db(s_2_1))",
                   f"let s11_{tag}_db = vecmax(db(s_1_1))",
                   f"let nf_{tag}_db = vecmax(10 * log10(1 + (10^(real(NF) / 10) - 1) * kelvin / 290))",
-                  f"print s21_{tag}_db s11_{tag}_db nf_{tag}_db",
+                  f"let s21_low_{tag}_db = db(s_2_1[0])",
+                  f"let s21_centre_{tag}_db = db(s_2_1[1])",
+                  f"let s21_high_{tag}_db = db(s_2_1[2])",
+                  f"print s21_{tag}_db s11_{tag}_db nf_{tag}_db s21_low_{tag}_db s21_centre_{tag}_db s21_high_{tag}_db",
                   "sp dec 20 0.1e9 10e9 1",
                   "let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1",
                   "let conj11 = real(s_1_1) - j(imag(s_1_1))",
@@ -295,14 +303,19 @@ def deck(corner, schematic, bench):
 
 def figures(output):
     """A corner's figures from the deck's printed output; a missing or garbled value fails."""
-    names = [f"{kind}_b{band}_db" for band in (1, 2) for kind in ("s21", "s11", "nf")]
+    names = [f"{kind}_b{band}_db" for band in (1, 2)
+             for kind in ("s21", "s11", "nf", "s21_low", "s21_centre", "s21_high")]
     names += ["mu_b1", "mu_b2", "i_on_b1_ma", "i_on_b2_ma"]
     try:
         values = read_printed(output, names)
         margins = saturation.read(output, [band + 1 for band in BANDS])
     except PointError as error:
         raise SizingError(str(error)) from None
-    found = {name: values[name] for name in names if not name.startswith(("mu_", "i_on_"))}
+    found = {name: values[name] for name in names if not name.startswith(("mu_", "i_on_", "s21_low", "s21_centre",
+                                                                         "s21_high"))}
+    for band in (1, 2):
+        edge = max(values[f"s21_low_b{band}_db"], values[f"s21_high_b{band}_db"])
+        found[f"tilt_b{band}_db"] = edge - values[f"s21_centre_b{band}_db"]
     found["mu_min"] = min(values["mu_b1"], values["mu_b2"])
     found["i_on_ma"] = max(values["i_on_b1_ma"], values["i_on_b2_ma"])
     least = saturation.least(margins)
@@ -341,7 +354,10 @@ def judge(by_corner, row_list, objective=OBJECTIVE):
     worst_of = {}
     constraints = []
     for row in row_list:
-        value = worst((figures[row.figure] for figures in by_corner.values()), row.sense)
+        judged = [figures for corner, figures in by_corner.items() if row.corners is None or corner in row.corners]
+        if not judged:
+            raise SizingError(f"row {row.name} holds at {', '.join(row.corners)}, which the trial did not run")
+        value = worst((figures[row.figure] for figures in judged), row.sense)
         worst_of[row.figure] = value
         constraints.append(row.violation(value))
     goal = worst((figures[name] for figures in by_corner.values() for name in objective), "max")
@@ -523,10 +539,12 @@ def figure_table(by_corner, row_list):
     corners_seen = list(by_corner)
     lines = ["figure" + "".join(f"{name:>14}" for name in corners_seen) + "      worst  limit"]
     for row in row_list:
-        values = [by_corner[corner][row.figure] for corner in corners_seen]
+        held = [corner for corner in corners_seen if row.corners is None or corner in row.corners]
+        values = [by_corner[corner][row.figure] for corner in held]
         mark_text = "" if row.violation(worst(values, row.sense)) <= 0 else "  miss"
-        lines.append(f"{row.figure:<12}" + "".join(f"{value:14.3f}" for value in values)
-                     + f"{worst(values, row.sense):11.3f}  {row.sense} {row.limit:g}{mark_text}")
+        cells = "".join(f"{by_corner[corner][row.figure]:14.3f}" if corner in held else f"{'':14}"
+                        for corner in corners_seen)
+        lines.append(f"{row.figure:<12}{cells}{worst(values, row.sense):11.3f}  {row.sense} {row.limit:g}{mark_text}")
     if all("margin_device" in by_corner[corner] for corner in corners_seen):
         lines.append(f"{'least at':<12}" + "".join(f"{by_corner[corner]['margin_device']:>14}"
                                                    for corner in corners_seen))
