@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import sqlite3
@@ -235,6 +236,13 @@ def test_apply_sets_fingers_width_and_tied_replica():
     assert "xrb1 sb1 VSS VSS rppd w=1u l=8.765u" in text
 
 
+@pytest.mark.parametrize("value", [0.4478, 0.3012, 0.9997])
+def test_written_point_reads_back(value):
+    text = optimise.apply(TEXT, (FINGERS, TIED), {"m2": 61, "r1": value})
+    assert optimise.start(text, TIED) == pytest.approx(value, abs=optimise.GRID_UM)
+    assert optimise.start(text, FINGERS) == 61
+
+
 def test_start_refuses_disagreeing_targets():
     text = TEXT.replace("l=7.45u", "l=8u")
     with pytest.raises(SizingError, match="first target"):
@@ -337,20 +345,33 @@ def test_chosen_takes_least_violation_when_every_trial_misses_a_constraint():
     assert optimise.chosen(study, ("nf_b1",)).user_attrs["objective"] == 6.9
 
 
-# rows held at some corners, and the tilt of S21 across a band
+# rows held at some corners, and the peak of S21 in a band
 
-CENTRE = Row("centre_b1", "tilt_b1_db", "max", 0.0, 0.5, ("tt",))
+PEAK = Row("peak_b1", "peak_b1", "max", 1.0, 0.25, ("tt",))
 
 
 def test_row_held_at_its_own_corners_only():
-    figures = {"tt": {"tilt_b1_db": -0.2, "nf_b1_db": 6.5}, "slow": {"tilt_b1_db": 1.5, "nf_b1_db": 6.9}}
-    verdict = optimise.judge(figures, (CENTRE,), ("nf_b1_db",))
-    assert verdict.worst == {"tilt_b1_db": -0.2} and verdict.feasible
+    figures = {"tt": {"peak_b1": 0.4, "nf_b1_db": 6.5}, "slow": {"peak_b1": 3.0, "nf_b1_db": 6.9}}
+    verdict = optimise.judge(figures, (PEAK,), ("nf_b1_db",))
+    assert verdict.worst == {"peak_b1": 0.4} and verdict.feasible
 
 
 def test_row_at_a_corner_not_run_fails():
     with pytest.raises(SizingError, match="did not run"):
-        optimise.judge({"slow": {"tilt_b1_db": 0.0, "nf_b1_db": 6.5}}, (CENTRE,), ("nf_b1_db",))
+        optimise.judge({"slow": {"peak_b1": 0.0, "nf_b1_db": 6.5}}, (PEAK,), ("nf_b1_db",))
+
+
+# a parabola 14 - (f - f0)^2 sampled at -1, 0 and 1 half-bands peaks at f0
+@pytest.mark.parametrize("vertex", [0.3, -0.3, 0.99, -1.01])
+def test_peak_offset_of_a_parabola(vertex):
+    low, centre, high = (14 - (x - vertex) ** 2 for x in (-1, 0, 1))
+    assert optimise.peak_offset(low, centre, high) == pytest.approx(abs(vertex))
+
+
+@pytest.mark.parametrize("points", [(13.0, 13.5, 14.0), (14.0, 13.0, 14.0)])
+def test_peak_offset_without_maximum_is_infinite(points):
+    # a straight rise, and a dip
+    assert optimise.peak_offset(*points) == math.inf
 
 
 def printed(low, centre, high):
@@ -363,10 +384,11 @@ def printed(low, centre, high):
     return "\n".join(f"{name} = {value:e}" for name, value in values.items()) + "\n"
 
 
-@pytest.mark.parametrize("low, high", [(13.5, 13.9), (13.9, 13.5)])
-def test_tilt_is_the_higher_edge_above_the_centre(low, high):
+@pytest.mark.parametrize("low, high", [(13.75, 13.95), (13.95, 13.75)])
+def test_figures_from_printed_output(low, high):
     figures = optimise.figures(printed(low, 14.0, high))
-    assert figures["tilt_b1_db"] == pytest.approx(-0.1)
+    # curvature -0.3, offset 0.1 / 0.3 of a half-band either side
+    assert figures["peak_b1"] == pytest.approx(1 / 3)
     assert figures["i_on_ma"] == 7.0 and figures["mu_min"] == 1.1
     assert figures["margin_mv"] == pytest.approx(60.0) and figures["margin_device"] == "m1 b1"
 

@@ -171,13 +171,15 @@ def _number(text, param):
 
 
 def start(text, knob):
-    """The knob's value in the schematic, from its first target; every other target must agree within 0.1 %."""
-    values = [_number(read_param(text, target.instance, target.param), target.param) / target.factor
-              for target in knob.targets]
-    first = values[0]
-    for target, value in zip(knob.targets, values):
-        if abs(value - first) > 1e-3 * abs(first):
-            raise SizingError(f"knob {knob.name}: {target.instance} {target.param} gives {value:g}, "
+    """The knob's value in the schematic, from its first target. Every other target must agree with it within
+    0.1 % and the rounding of both to the grid."""
+    read = [_number(read_param(text, target.instance, target.param), target.param) for target in knob.targets]
+    first = read[0] / knob.targets[0].factor
+    for target, value in zip(knob.targets, read):
+        expected = first * target.factor
+        grid = 0 if target.param == "ng" else GRID_UM * (1 + target.factor / knob.targets[0].factor) / 2
+        if abs(value - expected) > 1e-3 * abs(expected) + grid:
+            raise SizingError(f"knob {knob.name}: {target.instance} {target.param} gives {value / target.factor:g}, "
                               f"its first target {first:g}")
     if knob.kind == "int":
         if first != round(first):
@@ -255,9 +257,9 @@ def rows(limits):
         sense = "min" if "min" in entry else "max"
         found.append(Row(name, figure, sense, float(entry[sense]), scale))
     found.append(Row("saturation_margin", MARGIN, "min", saturation.LIMIT_V * 1e3, 10.0))
-    # the project's own: S21 at the band's centre at least at its edges at tt, so that the peak lies in the band
+    # the project's own: at tt the peak of S21 lies inside each band
     for band in (1, 2):
-        found.append(Row(f"centre_b{band}", f"tilt_b{band}_db", "max", 0.0, 0.5, ("tt",)))
+        found.append(Row(f"peak_b{band}", f"peak_b{band}", "max", 1.0, 0.25, ("tt",)))
     return tuple(found)
 
 
@@ -301,6 +303,15 @@ def deck(corner, schematic, bench):
             f".include {Path(schematic).resolve()}\n{body}\n.control\n" + "\n".join(control()) + "\n.endc\n.end\n")
 
 
+def peak_offset(low, centre, high):
+    """Where the parabola through S21 at the band's edges and centre peaks, in half-bands from the centre; a
+    parabola with no maximum gives infinity."""
+    curvature = low - 2 * centre + high
+    if curvature >= 0:
+        return math.inf
+    return abs(0.5 * (low - high) / curvature)
+
+
 def figures(output):
     """A corner's figures from the deck's printed output; a missing or garbled value fails."""
     names = [f"{kind}_b{band}_db" for band in (1, 2)
@@ -314,8 +325,7 @@ def figures(output):
     found = {name: values[name] for name in names if not name.startswith(("mu_", "i_on_", "s21_low", "s21_centre",
                                                                          "s21_high"))}
     for band in (1, 2):
-        edge = max(values[f"s21_low_b{band}_db"], values[f"s21_high_b{band}_db"])
-        found[f"tilt_b{band}_db"] = edge - values[f"s21_centre_b{band}_db"]
+        found[f"peak_b{band}"] = peak_offset(*(values[f"s21_{point}_b{band}_db"] for point in ("low", "centre", "high")))
     found["mu_min"] = min(values["mu_b1"], values["mu_b2"])
     found["i_on_ma"] = max(values["i_on_b1_ma"], values["i_on_b2_ma"])
     least = saturation.least(margins)
