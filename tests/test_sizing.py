@@ -1,4 +1,3 @@
-import math
 import re
 import shutil
 import sqlite3
@@ -369,9 +368,10 @@ def test_peak_offset_of_a_parabola(vertex):
 
 
 @pytest.mark.parametrize("points", [(13.0, 13.5, 14.0), (14.0, 13.0, 14.0)])
-def test_peak_offset_without_maximum_is_infinite(points):
+def test_peak_offset_without_maximum_lies_outside(points):
     # a straight rise, and a dip
-    assert optimise.peak_offset(*points) == math.inf
+    assert optimise.peak_offset(*points) == optimise.NO_PEAK
+    assert PEAK.violation(optimise.NO_PEAK) > 0
 
 
 def printed(low, centre, high):

@@ -303,12 +303,15 @@ def deck(corner, schematic, bench):
             f".include {Path(schematic).resolve()}\n{body}\n.control\n" + "\n".join(control()) + "\n.endc\n.end\n")
 
 
+# a parabola with no maximum has its peak outside the band; this stands for it
+NO_PEAK = 4.0
+
+
 def peak_offset(low, centre, high):
-    """Where the parabola through S21 at the band's edges and centre peaks, in half-bands from the centre; a
-    parabola with no maximum gives infinity."""
+    """Where the parabola through S21 at the band's edges and centre peaks, in half-bands from the centre."""
     curvature = low - 2 * centre + high
     if curvature >= 0:
-        return math.inf
+        return NO_PEAK
     return abs(0.5 * (low - high) / curvature)
 
 
