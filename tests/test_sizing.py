@@ -399,3 +399,19 @@ def test_figures_refuse_missing_or_garbled_output():
         optimise.figures(text.replace("s21_centre_b2_db", "s21_centre_b3_db"))
     with pytest.raises(SizingError):
         optimise.figures(text.replace("i_on_b1_ma = 6.000000e+00", "i_on_b1_ma = six"))
+
+
+@needs_ngspice
+def test_peak_offset_against_tuning_sweep_at_tt(tmp_path):
+    from slatik.sizing import tuning
+    from slatik.sizing.point import corners
+
+    study = optimise.load(ROOT / "sizing" / "corners.toml")
+    problem = optimise.Lna(study)
+    figures = optimise.evaluate(study, problem, problem.start, tmp_path / "trial", ["tt"])["tt"]
+    settings = tuning.run(corners(study.limits)["tt"], tmp_path / "tuning", study.schematic)
+    for setting, band in zip(settings, (1, 2)):
+        low, high = tuning.BANDS[setting.band]
+        swept = abs(setting.peak_hz - (low + high) / 2) / ((high - low) / 2)
+        # the three-point parabola against the 351-point sweep's peak, in half-bands
+        assert figures[f"peak_b{band}"] == pytest.approx(swept, abs=0.1)

@@ -1,0 +1,69 @@
+Sizing
+======
+
+The LNA's sizes come from the corner optimiser, slatik/sizing/optimise.py. It runs Optuna's TPE sampler over a set of knobs, each of which sets one or more instance parameters of cells/lna.spice, and judges every trial by ngspice at the corners of its study. The figure to be minimised is the worst noise figure over the study's corners and both bands. A trial that misses any other binding row, or the saturation margin, at any corner is infeasible.
+
+Trials
+------
+
+A trial writes the schematic with its knobs into its own run folder and runs one deck at each corner of the study. The deck is the sp bench's circuit (benches/lna_sp.sp) with the corner's model sections, temperature and VDD, and a control block of the optimiser's own. At each BAND setting it runs an operating point, from which the saturation margin of every signal-path device is read as the saturation-margin check reads it (slatik/check/saturation.py), S-parameters at 1.80, 1.84 and 1.88 GHz (2.40, 2.44 and 2.48 GHz at BAND high) and a sweep from 0.1 to 10 GHz for the stability factor. NF comes from the .sp analysis's noise figure, taken to a 290 K source as the sp bench does. Last, VDD is set to 1.2 V and the current into VDD and IBIAS is read at both BAND settings for i_on. ``tests/test_sizing.py`` runs the deck at tt on the schematic beside the noise, supply and sp benches and requires NF and i_on within 0.01 and S21, S11 and mu within 0.001 of the benches' figures.
+
+The rows and their limits are read from signoff/lna.limits.toml:
+
+============ ============================= ===========================
+Row          Figure                        Held
+============ ============================= ===========================
+s21_b1/b2    least S21 over the band       at least 12 dB
+s11_b1/b2    greatest S11 over the band    at most -10 dB
+nf_b1/b2     greatest NF over the band     at most 7 dB (the objective)
+i_on         greater of the two bands      at most 8 mA at 1.2 V
+stability    least mu, both bands          at least 1
+saturation   least Vds - Vdsat             at least 50 mV
+peak_b1/b2   peak of S21 at tt             inside the band
+============ ============================= ===========================
+
+The last row is the project's own. The peak is taken from the parabola through S21 at the band's edges and centre, in half-bands from the centre, and a parabola with no maximum counts as a peak four half-bands from the centre, outside the band. Without it the optimiser returned points whose band-1 peak lay at 1.77 GHz at tt, where S21 still held 12 dB over the band. i_off, t_en and the kick's rows are not simulated in the trials, because their benches take 20 to 80 s a corner. They are run on the chosen point by ``signoff run`` (section Chosen point).
+
+A violation is measured in a scale for each row (1 dB for S21 and S11, 0.5 dB for NF and i_on's 0.5 mA, 0.1 for mu, 10 mV for the margin, a quarter band for the peak). The sampler ranks infeasible trials by their summed violation. A crashed ngspice run, one that passes its 300 s time-out, or output that cannot be read fails the trial, which Optuna then keeps as FAIL and never ranks.
+
+Studies
+-------
+
+A study's settings (sizing/*.toml) give its knobs, corners, budget of trials, batch size, seed and number of workers. Trials are asked in batches of eight and told in the order they were asked, so a study with the same seed and budget repeats exactly whatever the number of workers and however the runs finish (``tests/test_sizing.py`` runs a stand-in study with two workers and with one). Each ngspice run has its own folder and one thread, and the workers share the cores. A progress line after each batch gives the trials done, the feasible ones and the worst-corner figures of the best. The study is kept in Optuna's RDB storage, by default an SQLite file in its run folder, so a stopped study resumes where it ended. Several machines can share one study through ``--storage`` with a database URL, and each then asks its own batches.
+
+The first trial of every study is the schematic as it stands. The chosen point is the feasible trial with the least worst NF. Where no trial is feasible, it is the trial with the least worst NF among those that hold every row except NF, so that a constraint is never traded for noise, and where none does, the trial with the least summed violation.
+
+::
+
+    make sizing            # the two studies, then each chosen point at every locked corner
+    make sizing-attempts   # the second and third attempts at the NF rows
+    python -m slatik.sizing.optimise write sizing/corners.toml --folder build/sizing/corners
+
+``write`` puts the chosen point's sizes into cells/lna.spice and adds a comment line naming the tool, the study and the trial. CI runs only ``make sizing-smoke``, three trials of the corner-aware study.
+
+Knobs
+-----
+
+The knobs of sizing/lna_knobs.toml are below. A fingers knob sets ng and a width of 2 um a finger. Where a replica must follow its device, the knob sets both, with a fixed factor: R1 with xrb1, R12 with xrb12, and the two pmos legs of M4's bias (xmpl4, xmpl4b), whose ratio sets the BAND step. Written lengths are rounded to the 5 nm grid.
+
+============== ====================== ========== ==============
+Knob           Sets                   Range      Schematic
+============== ====================== ========== ==============
+m1_fingers     xm1 ng, w              90 to 150  120
+m1_replica_w   xmpl1 w (M1's current) 9 to 15 um 11.698 um
+r1_l           xr1 l, xrb1 l          0.4 to 1.0 0.68 um
+m2_fingers     xm2 ng, w              60 to 110  79
+x_replica_l    xrx l (X's level)      16 to 28   21.46 um
+m12_fingers    xm12 ng, w             40 to 80   60
+m12_mirror_w   xmnl12 w               3.5 to 6.5 4.862 um
+r12_l          xr12 l, xrb12 l        1.6 to 3.5 2.46 um
+m3_fingers     xm3 ng, w              20 to 45   30
+rf_l           xrf l                  3.5 to 7   5.12 um
+m4_fingers     xm4 ng, w              60 to 100  80
+m4_leg_w       xmpl4 w, xmpl4b w      16 to 25   20.2 um
+m5_fingers     xm5 ng, w              30 to 60   40
+m6_fingers     xm6 ng, w              28 to 56   42
+m6_l           xm6 l                  0.2 to 0.45 0.2 um
+m10_mirror_w   xmpl10 w               3.5 to 8   5.326 um
+z_sense_l      xrzb l (Z's level)     250 to 320 280.8 um
+============== ====================== ========== ==============
