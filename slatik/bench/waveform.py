@@ -76,8 +76,9 @@ def read_columns(path, names):
     return columns
 
 
-def read(name, vectors):
-    """A wrdata file written with wr_singlescale and wr_vecnames after linearize."""
+def read(name, vectors, linearized=True):
+    """A wrdata file written with wr_singlescale and wr_vecnames, after linearize or else on the simulator's own
+    time points, which must then rise."""
     path = locate(name)
     names = ("time", *vectors)
     if not path.is_file():
@@ -87,6 +88,14 @@ def read(name, vectors):
     time = columns[0]
     if len(time) < 2:
         raise WaveformError(f"{path} holds {len(time)} sample{'s' * (len(time) != 1)}, too few for a waveform")
+    if not linearized:
+        for position in range(1, len(time)):
+            if time[position] <= time[position - 1]:
+                raise WaveformError(f"{path}: sample {position + 1} at {time[position]:.6e} s does not follow "
+                                    f"sample {position} at {time[position - 1]:.6e} s")
+        # the step and the index helpers then hold only on average
+        return Waveform(path, names, columns)
+
     step = (time[-1] - time[0]) / (len(time) - 1)
     if step <= 0:
         raise WaveformError(f"{path}: time does not advance")
