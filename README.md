@@ -37,12 +37,12 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/ngspice.py | ngspice in batch mode on one deck in its run folder, used by the sizing tools and the loop-margin check |
 | slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
 | slatik/sizing/ | the LNA's noise model at the analysis frequency, the reader of its operating point from ngspice and the noise study (doc/noise_model.rst), and the sweep of its tuning by BAND (doc/lna.rst) |
-| slatik/bench/ | post-processing of the LNA's enable and kick benches, run by signoff after each run of the deck |
+| slatik/bench/ | post-processing of the LNA's enable, kick and p1db benches, run by signoff after each run of the deck |
 | slatik/check/ | the guard-ring check of the layout (`make rings`) and the LNA's loop-margin check (`make loop-margin`) |
 | cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose first-point sizes came from exploratory searches (doc/lna.rst) |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
-| benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick) |
+| benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick, lna_p1db) |
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
 | tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
 | doc/ | the primitive manual, the LNA description, the noise model and the design review |
