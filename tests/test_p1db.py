@@ -143,6 +143,17 @@ def test_compression_just_short_of_and_past_1_db(tmp_path, capsys, last_db, pass
                                     r"lies beyond the sweep's last -24.4\d dBm")
 
 
+@pytest.mark.parametrize("index", [3, 7])
+def test_least_gain_of_a_sweep_short_of_1_db(tmp_path, capsys, index):
+    # a nearly linear stage with one step 0.9 dB low, early or late in the sweep
+    def dipping(source, moment):
+        value = cubic(a3=1.0)(source, moment)
+        return value * 10 ** (-0.9 / 20) if step_start(SWEEP, index) <= moment < step_start(SWEEP, index + 1) else value
+    check_fails(capsys, [stair_case(tmp_path / "b1.txt", stage=dipping)],
+                rf"the gain falls by at most 0.90\d dB, at {SWEEP[index][0]}.00 dBm, so the 1 dB point lies beyond "
+                rf"the sweep's last -17.00 dBm")
+
+
 def test_gain_that_rises_again_past_the_crossing(tmp_path, capsys):
     # the first crossing counts; a stage that recovers above it later changes nothing
     def recovering(source, moment):
