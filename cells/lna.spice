@@ -1,5 +1,5 @@
 * lna: inductorless tunable LNA, 1.80 to 1.88 GHz (BAND low) and 2.40 to 2.48 GHz (BAND high)
-* sizes of xm1 xm12 xm2 xm3 xm4 xm5 xm6 xmnl12 xmpl1 xmpl10 xmpl4 xmpl4b xr1 xr12 xrb1 xrb12 xrf xrx xrzb were written by slatik.sizing.optimise from study lna-corners, trial 289
+* sizes of xm1 xm12 xm2 xm3 xm4 xm5 xm6 xmnl12 xmpl1 xmpl10 xmpl4 xmpl4b xr1 xr12 xrb1 xrb12 xrf xrx xrzb were written by slatik.sizing.optimise from study lna-corners-local, trial 177
 
 .subckt lna RFIN RFOUT EN BAND IBIAS VDD VSS
 
@@ -82,38 +82,38 @@ xmnp PREF NREF VSSB VSS sg13_lv_nmos w=4u l=1u ng=1
 xmp0 PREF PREF VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
 
 * M1 bias: replica of two fingers with their share of R1, so that G1 comes up with the other lines
-xmpl1 VB1 PREF VDDB VDD sg13_lv_pmos w=9.165u l=1u ng=2
+xmpl1 VB1 PREF VDDB VDD sg13_lv_pmos w=9.695u l=1u ng=2
 xmb1 VB1 VB1 sb1 VSS sg13_lv_nmos w=4u l=0.2u ng=2
-xrb1 sb1 VSS VSS rppd w=1u l=7.8u
+xrb1 sb1 VSS VSS rppd w=1u l=7.7u
 xms3 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xri1 VB1 G1 VSS rppd w=0.5u l=3.66u
 xcd1 G1 VSS cap_cmim w=25.68u l=25.68u
 
-* M2 gate: replica of two fingers on a 0.23 V drop
+* M2 gate: replica of two fingers on a 0.24 V drop
 xmpl2 VB2 PREF VDDB VDD sg13_lv_pmos w=17.77u l=1u ng=4
 xmb2 VB2 VB2 xrep VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xrx xrep VSS VSS rppd w=1u l=19.93u
+xrx xrep VSS VSS rppd w=1u l=20.97u
 xms4 VB2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xri2 VB2 G2 VSS rppd w=0.5u l=3.66u
 xcd2 G2 VSS cap_cmim w=36.32u l=36.32u
 
 * M12 bias: pmos replica of one finger with its degeneration
-xmnl12 VB12 NREF VSSB VSS sg13_lv_nmos w=3.735u l=1u ng=1
+xmnl12 VB12 NREF VSSB VSS sg13_lv_nmos w=4.095u l=1u ng=1
 xmb12 VB12 VB12 sb12 VDD sg13_lv_pmos w=2u l=0.3u ng=1
-xrb12 VDD sb12 VSS rppd w=1u l=37.8u
+xrb12 VDD sb12 VSS rppd w=1u l=38.65u
 xms5 VB12 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xri12 VB12 G12 VSS rppd w=0.5u l=3.66u
 xcd12 G12 VDD cap_cmim w=18.16u l=18.16u
 
 * M4 bias: a replica of four fingers; BAND high adds the second leg through a pmos switch on VDDB
-xmpl4 VB4 PREF VDDB VDD sg13_lv_pmos w=19u l=1u ng=4
+xmpl4 VB4 PREF VDDB VDD sg13_lv_pmos w=20.815u l=1u ng=4
 xmsb sb4 BANDB VDDB VDD sg13_lv_pmos w=48u l=0.13u ng=12
-xmpl4b VB4 PREF sb4 VDD sg13_lv_pmos w=35.175u l=1u ng=8
+xmpl4b VB4 PREF sb4 VDD sg13_lv_pmos w=38.54u l=1u ng=8
 xmb4 VB4 VB4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 xms6 VB4 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * M10 bias
-xmpl10 VB10 PREF VDDB VDD sg13_lv_pmos w=3.565u l=1u ng=2
+xmpl10 VB10 PREF VDDB VDD sg13_lv_pmos w=3.265u l=1u ng=2
 xmb10 VB10 VB10 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xms7 VB10 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -141,7 +141,7 @@ xrrb ZRL VSS VSS rppd w=0.5u l=474.4u
 
 * Z servo: 0.93 of Z through a low-pass against ZREF, driving M6's gate, so that Z sits at 0.69 of ZR
 xrzs Z ZS VSS rppd w=0.5u l=20u
-xrzb ZS VSS VSS rppd w=0.5u l=286.015u
+xrzb ZS VSS VSS rppd w=0.5u l=284.12u
 xczs ZS VSS cap_cmim w=5u l=5u
 xmsa sd ZS stail VSS sg13_lv_nmos w=8u l=1u ng=2
 xmsb2 VG6 ZREF stail VSS sg13_lv_nmos w=8u l=1u ng=2
@@ -153,27 +153,27 @@ xms10 VG6 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input: DC block, M1 with R1, common-gate M2
 xcin RFIN X cap_cmim w=76.5u l=76.5u
-xm1 X G1 s1 VSS sg13_lv_nmos w=278u l=0.2u ng=139
-xr1 s1 VSS VSS rppd w=8u l=0.71u
-xm2 Y G2 X VSS sg13_lv_nmos w=214u l=0.13u ng=107
+xm1 X G1 s1 VSS sg13_lv_nmos w=270u l=0.2u ng=135
+xr1 s1 VSS VSS rppd w=8u l=0.705u
+xm2 Y G2 X VSS sg13_lv_nmos w=196u l=0.13u ng=98
 
 * M12 into Y
-xm12 Y G12 s12 VDD sg13_lv_pmos w=136u l=0.3u ng=68
-xr12 VDD s12 VSS rppd w=4u l=2.28u
+xm12 Y G12 s12 VDD sg13_lv_pmos w=130u l=0.3u ng=65
+xr12 VDD s12 VSS rppd w=4u l=2.335u
 
 * active inductor: M3 with Rf, M4 and M5, M6 from its own header
 xc3 Z G3 cap_cmim w=25.68u l=25.68u
 xr3 ENH G3 VSS rppd w=0.5u l=19.42u
-xm3 VDD G3 s3 VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xrf s3 Y VSS rppd w=4u l=4.49u
+xm3 VDD G3 s3 VSS sg13_lv_nmos w=54u l=0.13u ng=27
+xrf s3 Y VSS rppd w=4u l=4.56u
 xc4 Y G4 cap_cmim w=25.68u l=25.68u
 xr4 VB4 G4 VSS rppd w=0.5u l=78u
 xmf4 VB4 FAST G4 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 xmf4p VB4 FASTB G4 VDD sg13_lv_pmos w=16u l=0.13u ng=8
-xm4 D4 G4 VSS VSS sg13_lv_nmos w=176u l=0.13u ng=88
-xm5 Z VCAS D4 VSS sg13_lv_nmos w=92u l=0.13u ng=46
+xm4 D4 G4 VSS VSS sg13_lv_nmos w=166u l=0.13u ng=83
+xm5 Z VCAS D4 VSS sg13_lv_nmos w=100u l=0.13u ng=50
 xms11 s6 ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=50
-xm6 Z VG6 s6 VDD sg13_lv_pmos w=104u l=0.215u ng=52
+xm6 Z VG6 s6 VDD sg13_lv_pmos w=100u l=0.235u ng=50
 xms12 Z ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * noise-cancelling branch into Z

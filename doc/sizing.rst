@@ -67,3 +67,35 @@ m6_l           xm6 l                  0.2 to 0.45 0.2 um
 m10_mirror_w   xmpl10 w               3.5 to 8   5.326 um
 z_sense_l      xrzb l (Z's level)     250 to 320 280.8 um
 ============== ====================== ========== ==============
+
+Corner-aware against typical-only
+---------------------------------
+
+Both studies ran 300 trials with seed 5 on the knobs above, from cells/lna.spice of commit 01e055f, with the optimiser of commit 335e3fb (the commands of ``make sizing``). The figures below are from ``optimise report`` on commit e12afc9, which runs a study's chosen point at every locked corner. The corner-aware study judged each trial at the five locked corners (1500 ngspice runs), the typical-only one at tt alone (300 runs). Each chosen point was then run at every corner by ``optimise report``.
+
+No trial of the corner-aware study met every row, because NF at 85 C missed in all of them. Its first trial to hold every row but NF was trial 289, after 1450 ngspice runs, and it is the study's chosen point. The schematic it started from missed the saturation margin by 29 mV (M1 at ss_hot_low) and NF at ss_hot_low and ff_hot_high. The typical-only study's first feasible trial was trial 181, after 182 ngspice runs at tt, and its chosen point is trial 209, the feasible trial with the least NF at tt.
+
+============ =========== ============= ======= ====== ========== =========== ============ ===========
+Row          Limit       Study         Trial   tt     ss_hot_low ss_cold_low ff_cold_high ff_hot_high
+============ =========== ============= ======= ====== ========== =========== ============ ===========
+s21_b1 (dB)  >= 12       corner-aware  289     13.79  13.51      15.46       13.53        13.26
+\            \           typical-only  209     15.03  14.03      16.14       14.91        14.48
+s21_b2 (dB)  >= 12       corner-aware  289     13.91  13.42      15.37       13.59        13.32
+\            \           typical-only  209     15.04  14.05      16.09       15.02        14.42
+s11_b1 (dB)  <= -10      corner-aware  289     -12.97 -10.54     -12.43      -14.98       -13.95
+\            \           typical-only  209     -14.04 -10.09     -12.01      -16.96       -15.22
+s11_b2 (dB)  <= -10      corner-aware  289     -12.46 -10.71     -12.19      -13.30       -12.83
+\            \           typical-only  209     -13.07 -10.27     -12.13      -14.34       -13.41
+nf_b1 (dB)   <= 7        corner-aware  289     **7.08** **7.72** 6.04        6.26         **7.66**
+\            \           typical-only  209     6.73   **7.45**   5.81        5.91         **7.28**
+nf_b2 (dB)   <= 7        corner-aware  289     6.87   **7.55**   5.87        6.07         **7.50**
+\            \           typical-only  209     6.51   **7.23**   5.61        5.71         **7.11**
+i_on (mA)    <= 8        corner-aware  289     6.51   6.25       6.07        6.90         7.25
+\            \           typical-only  209     6.56   6.30       6.14        6.96         7.30
+mu_min       >= 1        corner-aware  289     1.131  1.174      1.161       1.096        1.127
+\            \           typical-only  209     1.131  1.174      1.161       1.096        1.127
+margin (mV)  >= 50       corner-aware  289     61.0   50.3       57.6        61.6         57.2
+\            \           typical-only  209     55.9   **-13.0**  **-5.7**    58.1         52.4
+============ =========== ============= ======= ====== ========== =========== ============ ===========
+
+The typical-only point holds every row at tt with 0.35 and 0.36 dB less NF than the corner-aware one, and at the two ss corners it puts M2 into its linear region, 13.0 mV below saturation at ss_hot_low and 5.7 mV at ss_cold_low. The corner-aware point keeps the margin at every corner and pays for it in NF at every corner, 0.23 to 0.39 dB. Neither point meets NF at 85 C, and the corner-aware point misses NF in band 1 at tt as well. Both keep the peaks inside the bands at tt. The chosen points' knobs are in section Knobs. How the extra noise of the corner-aware point divides among its parts was not run.
