@@ -21,7 +21,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
      - high
      - By KCL at Y, M3 would carry all of M2's current and its gate would need more than VDD at ss and 85 C.
      - M12 (xm12, with its rppd degeneration xr12) carries about 80 % of M1's current into Y, from an nmos leg of the reference, so M3 runs at 0.28 mA at tt (make lna-op).
-     - The saturation-margin check is not built yet (check:saturation_margin in signoff/pending, with the corner optimiser). Until then the sp and noise rows at every corner, and Y's DC level, which ``make lna-op`` prints at tt only (y_v, 0.58 V at 1.2 V and BAND low, on commit dad38af). The supply bench prints only Z's level (z_b1_v, z_b2_v, z_off_v) and the currents.
+     - The saturation-margin check (``make saturation-margin``, in CI), which holds Vds - Vdsat of every signal-path device to 50 mV at the five corners and both BAND settings; on commit c45b035 the least is 50.4 mV (M1 at ss_hot_low, BAND high). The corner optimiser holds the same margin as a constraint (doc/sizing.rst).
    * - DR2
      - high
      - With M3's gate coupled, Z has no DC operating point, and widening M6 does not move the band.
@@ -56,7 +56,7 @@ The first review, DR1 to DR10, was made on slatik architecture before the schema
      - medium
      - The headroom corner was only a crossing after sizing, so a point chosen without it fails there.
      - ss_cold_low is one of the five locked corners and runs with every other.
-     - Every signoff run. The 50 mV saturation margin is not built yet (check:saturation_margin, with the corner optimiser).
+     - Every signoff run, the saturation-margin check in CI and the corner optimiser, which judges every trial at the five corners (doc/sizing.rst).
    * - DR9
      - medium
      - At L = 0.13 um the input resistance grows with ZY, and the first point of slatik architecture maximised ZY.
@@ -197,12 +197,12 @@ The change of this release (the BAND leg on its own rail side, Z at 0.69 of ZR, 
      - high
      - M4 keeps less than 50 mV above saturation at BAND high: 43 mV at tt, 33 mV at ss_hot_low, and 25 to 0.8 mV at three crossings, because VCAS is still ZR while M4's current rose and M5 stayed at 80 um. The first schematic gave 20 mV at tt.
      - Widen M5 (at 160 um, M4 at least 54 mV and M5 at least 69 mV at the corners and crossings, for 0.13 mA), or give VCAS its own replica of M5 on M4.
-     - open: the saturation-margin check and the sizing come with the corner optimiser (check:saturation_margin, study:crossings)
+     - mended by the corner optimiser's sizes (M5 100 um, M4 166 um, M4's legs 20.8 and 38.5 um): M4 keeps 50.6 mV at ss_hot_low and 58.5 to 62.1 mV at the other corners at BAND high (``make saturation-margin`` on commit c45b035); the crossings are not run (study:crossings)
    * - CRC2
      - high
      - Narrowing M3 to 60 um lowers Y at ss_hot_low from 0.479 to 0.457 V, so M2's margin falls from 61 to 40 mV at BAND high (37 mV at BAND low). M1 was already below 50 mV (22 mV at ss_hot_low) before the change.
      - Keep M3 near 94 um, or win the drop back in Rf or M3's current density.
-     - open, as CRC1 (check:saturation_margin)
+     - mended by the corner optimiser's sizes: M2 keeps at least 55.5 mV and M1 at least 50.4 mV at every corner and BAND setting (``make saturation-margin`` on commit c45b035)
    * - CRC3
      - high
      - At ss_hot_low and BAND high the servo's output, M6's gate, must reach 0.246 V, 0.12 V above the tail node: the output device and the tail are in triode, ZS settles 29 mV below ZREF, outside the 25 mV window, and the bound releases FAST at 161 ns.
@@ -227,7 +227,7 @@ The change of this release (the BAND leg on its own rail side, Z at 0.69 of ZR, 
      - high
      - NF still misses 7 dB at 85 C (7.48 and 7.35 dB at ss_hot_low, 7.46 and 7.32 dB at ff_hot_high), and band 1 is 0.08 to 0.12 dB worse than before the change.
      - List the rows, or reduce M6's and M12's noise, for example by degenerating M6 in its new headroom, and size with the hot corners binding.
-     - open: listed in signoff/pending (7.45 and 7.29 dB at ss_hot_low on commit 01e055f); the corner optimiser takes it
+     - open: four studies of the corner optimiser (doc/sizing.rst, section Attempts) hold every other row and the 50 mV margin at best at 7.52 and 7.38 dB at ss_hot_low (commit c45b035); listed in signoff/pending; M6's degeneration is not tried yet
    * - CRC8
      - low
      - i_on at 1.2 V is 7.61 mA at ff_hot_high and 7.79 mA at the crossing ff, 85 C, wcs, so a reference 2.7 % high there reaches 8 mA. M6 carries 2.86 mA at BAND high against the plan's 1.0 mA for M4, M5 and M6.
