@@ -13,6 +13,7 @@ from pathlib import Path
 from slatik.check.loop_margin import LoopError, listed
 from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.point import LIMITS, SCHEMATIC, PointError, corners, read_printed
+from slatik.table import simple
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "lna_supply.sp"
@@ -150,12 +151,7 @@ def table(results, devices=DEVICES):
             volts = {margin.device: margin.volts for margin in group}
             rows.append([name, BAND_NAMES.get(band, str(band)), lowest.device.upper(), f"{lowest.volts * 1e3:.1f}"]
                         + [f"{volts[device] * 1e3:.1f}" for device in devices])
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple(header, rows)
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from slatik.netlist import NetlistError, read_subcircuit
 from slatik.ngspice import NgspiceError, batch
+from slatik.table import simple
 from slatik.sizing.point import (BANDS, BOLTZMANN, LABELS as PART_LABELS, LIMITS, ORDER, PREFIX, RS, SCHEMATIC, T0,
                                  PointError, circuit, contributions, corners, read_printed)
 
@@ -145,11 +146,7 @@ def z_misses(results, limit=Z_LIMIT):
 
 
 def rst(header, rows):
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
+    return simple(header, rows)
 
 
 def tables(results):

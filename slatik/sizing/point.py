@@ -10,6 +10,7 @@ from pathlib import Path
 
 from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.noise import BOLTZMANN, T0, Device, Line, Lna, decibels
+from slatik.table import simple
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "lna_noise.sp"
@@ -364,12 +365,7 @@ def table(comparisons):
         total += [f"{record.factor - 1:.3f}", f"{lna.noise_factor() - 1:.3f}"]
         figure += [f"{record.figure_db:.2f}", f"{lna.noise_figure_db():.2f}"]
     rows += [total, figure]
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple(header, rows)
 
 
 def main(argv=None):
