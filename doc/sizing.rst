@@ -117,3 +117,34 @@ lna-corners-local 200    17    177                                 7.52 / 7.38
 The second attempt widened the ranges that the first study's best trials ended against (M3's fingers from 12, R1 from 0.3 um, xrx to 34 um, Rf from 2.5 um) and added the lengths of M1 and M12, the header, M10's fingers, M7 and M8's leg (sizing/lna_knobs_wide.toml). In 23 dimensions the sampler found no trial that held every other row. Its least violation, trial 492, held the margin only to 30.4 mV and drew 8.16 mA. The third attempt kept NF and the least saturation margin as two objectives, with every other row a constraint, on the same knobs. Its front runs from 7.33 dB at -30 mV of margin to the starting schematic's 7.45 dB at 21 mV, so it reached no point with the 50 mV margin. The fourth searched within 10 % of the first study's chosen point (sizing/lna_knobs_local.toml), which it started from, and lowered the worst NF by 0.20 and 0.17 dB with every other row held.
 
 TPE over 17 and more knobs gained little from its budget here: the first study reached a point that held every other row only in its 290th trial of 300, and the two studies over 23 knobs none. A local search from a feasible point did better. With every other row held, the sizes reached leave NF 0.52 and 0.38 dB above the row at ss_hot_low. The largest parts of the noise at that corner are M6, M2, M4 and M12 with R12 (doc/noise_model.rst). Closing the gap needs a change of the circuit, for example degeneration of M6 in the headroom that Z's level leaves it, which the design review of the second schematic named (CRC7), rather than more sizing. nf_b1 and nf_b2 stay listed in signoff/pending with these figures.
+
+Chosen point
+------------
+
+cells/lna.spice holds the fourth attempt's trial 177 (commit c45b035), written by ``optimise write``. ``signoff run signoff/lna.toml`` on that commit, on the schematic at the five corners and over 20 mismatch samples at tt, gives the figures below (the run's spec check took 296 s). i_on is at 1.2 V. t_en and the kick figures are the greater of the two bands.
+
+============== ======= ====== ========== =========== ============ ===========
+Row            Limit   tt     ss_hot_low ss_cold_low ff_cold_high ff_hot_high
+============== ======= ====== ========== =========== ============ ===========
+s21_b1 (dB)    >= 12   14.23  13.92      15.93       13.98        13.60
+s21_b2 (dB)    >= 12   14.26  13.72      15.73       14.00        13.61
+s11_b1 (dB)    <= -10  -13.41 -10.84     -12.81      -15.42       -14.47
+s11_b2 (dB)    <= -10  -12.83 -11.03     -12.53      -13.61       -13.23
+nf_b1 (dB)     <= 7    6.89   **7.52**   5.86        6.09         **7.48**
+nf_b2 (dB)     <= 7    6.71   **7.38**   5.72        5.92         **7.35**
+i_on (mA)      <= 8    6.63   6.36       6.18        7.03         7.37
+i_off (uA)     <= 1    0.010  0.021      0.0004      0.009        0.391
+t_en (ns)      <= 200  133.0  133.5      127.5       134.3        148.2
+mu_min         >= 1    1.131  1.174      1.161       1.096        1.127
+ring_db (dB)   <= -20  -98.3  -93.0      -103.1      -122.7       -95.3
+ring_z_db (dB) <= -20  -79.6  -92.0      -73.8       -61.4        -88.2
+============== ======= ====== ========== =========== ============ ===========
+
+Over the 20 samples, S21 is at least 13.74 and 13.81 dB, S11 at most -11.56 and -11.42 dB, and NF at most 6.98 and 6.83 dB, so every mismatch row is met, NF in band 1 by 0.02 dB. Every row but NF at ss_hot_low and ff_hot_high is met. The optimiser's own figures for the same point (``optimise report``) agree with signoff's to the printed precision. The least saturation margin is 50.4 mV (M1 at ss_hot_low, BAND high), the servo's loop margin with FAST low at least 51.6 degrees (``make loop-margin``), and the peaks of S21 at tt lie at 1.823 and 2.462 GHz (``make lna-tune``), all on commit c45b035. The p1db stretch rows give -26.9 dBm in band 1 and -28.2 dBm in band 2 at ss_cold_low, their worst corner.
+
+Against the schematic before sizing (commit 01e055f, doc/lna.rst section Figures of that commit), the worst NF rose by 0.08 and 0.10 dB at ss_hot_low, S11 at ss_hot_low by 1.1 and 0.8 dB towards its row, and S21 fell by 0.35 and 0.40 dB at its worst corner. In exchange every signal-path device keeps 50 mV above saturation, where M1 kept 21 mV and M2 34 mV at ss_hot_low.
+
+Repeating a study
+-----------------
+
+A study starts from the schematic in cells/lna.spice when it runs. The first three studies of this page repeat exactly with the settings, knobs, schematic and optimiser of commit 335e3fb, run as ``make sizing`` and ``make sizing-attempts`` run them. The fourth repeats with sizing/corners_local.toml and sizing/lna_knobs_local.toml of commit c45b035 on cells/lna.spice of commit e12afc9. On later commits the studies start from the written point. Where that point lies outside a knob's range, as m10_mirror_w at 3.265 um does for lna_knobs.toml's 3.5 to 8 um, the first trial still takes it and Optuna warns of it.
