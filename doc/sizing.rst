@@ -22,7 +22,7 @@ saturation   least Vds - Vdsat             at least 50 mV
 peak_b1/b2   peak of S21 at tt             inside the band
 ============ ============================= ===========================
 
-The last row is the project's own. The peak is taken from the parabola through S21 at the band's edges and centre, in half-bands from the centre, and a parabola with no maximum counts as a peak four half-bands from the centre, outside the band. Without it the optimiser returned points whose band-1 peak lay at 1.77 GHz at tt, where S21 still held 12 dB over the band. i_off, t_en and the kick's rows are not simulated in the trials, because their benches take 20 to 80 s a corner. They are run on the chosen point by ``signoff run`` (section Chosen point).
+The last row is the project's own. The peak is taken from the parabola through S21 at the band's edges and centre, in half-bands from the centre, and a parabola with no maximum counts as a peak four half-bands from the centre, outside the band. Without it, a first run of the corner-aware study (optimiser of commit 98d3dc1, not kept) chose a point whose band-1 peak lay at 1.773 GHz at tt by ``make lna-tune``, while S21 still held 12 dB over the band. i_off, t_en and the kick's rows are not simulated in the trials, because their benches take 20 to 80 s a corner. They are run on the chosen point by ``signoff run`` (section Chosen point).
 
 A violation is measured in a scale for each row (1 dB for S21 and S11, 0.5 dB for NF and i_on's 0.5 mA, 0.1 for mu, 10 mV for the margin, a quarter band for the peak). The sampler ranks infeasible trials by their summed violation. A crashed ngspice run, one that passes its 300 s time-out, or output that cannot be read fails the trial, which Optuna then keeps as FAIL and never ranks.
 
