@@ -41,7 +41,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | sizing/ | the settings and knobs of the corner optimiser's studies |
 | slatik/bench/ | post-processing of the LNA's enable, kick and p1db benches, run by signoff after each run of the deck |
 | slatik/check/ | the guard-ring check of the layout (`make rings`), the LNA's loop-margin check (`make loop-margin`) and its saturation-margin check (`make saturation-margin`), which holds Vds - Vdsat of every signal-path device to 50 mV at the five corners and both BAND settings on the schematic |
-| cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose first-point sizes came from exploratory searches (doc/lna.rst) |
+| cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose sizes the corner optimiser wrote (the LNA description, section First point, and Sizing) |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
 | benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick, lna_p1db) |
