@@ -211,8 +211,8 @@ def test_missing_settings_fail_on_command_line(tmp_path, capsys):
 
 
 def test_unknown_corner_fails():
-    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), corners=("nokit_tt",))
-    with pytest.raises(SizingError, match="no corner nokit_tt"):
+    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), corners=("nocorner",))
+    with pytest.raises(SizingError, match="no corner nocorner"):
         optimise.Lna(study)
 
 

@@ -167,7 +167,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        waived = listed(args.pending, PENDING_ROW) if args.pending else False
+        is_listed = listed(args.pending, PENDING_ROW) if args.pending else False
         names = args.corner or list(corners(args.limits))
         results = check(names, args.folder, args.schematic, args.limits, args.workers)
         complete(results, names)
@@ -180,13 +180,13 @@ def main(argv=None):
     print(f"saturation_margin_mv = {lowest.volts * 1e3:.1f} ({lowest.device.upper()}, {corner}, "
           f"BAND {BAND_NAMES.get(lowest.band, lowest.band)})")
     if lowest.volts >= LIMIT_V:
-        if waived:
+        if is_listed:
             print(f"saturation: every margin meets {LIMIT_V * 1e3:g} mV, while {args.pending} still lists "
                   f"{PENDING_ROW}", file=sys.stderr)
         return 0
     print(f"saturation: {lowest.device.upper()} keeps {lowest.volts * 1e3:.1f} mV at {corner} "
           f"and BAND {BAND_NAMES.get(lowest.band, lowest.band)}, below {LIMIT_V * 1e3:g} mV", file=sys.stderr)
-    if waived:
+    if is_listed:
         print(f"saturation: {PENDING_ROW} is listed in {args.pending}, so the miss does not fail", file=sys.stderr)
         return 0
     return 1

@@ -422,11 +422,11 @@ class Lna:
 
 def violations(trial):
     """The trial's violation of each row by name; a trial that holds none fails an unnamed row."""
-    return trial.user_attrs.get("violations") or trial.constraints or {"": math.inf}
+    return trial.user_attrs.get("violations") or {"": math.inf}
 
 
 def objective_of(trial):
-    return trial.user_attrs.get("objective", trial.values[0] if trial.values else math.inf)
+    return trial.user_attrs.get("objective", math.inf)
 
 
 def feasible(trial, besides=()):
