@@ -2,6 +2,87 @@
 * sizes of xm1 xm12 xm2 xm3 xm4 xm5 xm6 xmnl12 xmpl1 xmpl10 xmpl4 xmpl4b xr1 xr12 xrb1 xrb12 xrf xrx xrzb were written by slatik.sizing.optimise from study lna-corners-local, trial 177
 
 .subckt lna RFIN RFOUT EN BAND IBIAS VDD VSS
+* Z is lna's own net, so that the benches' probes v(xdut.z) reach it; only ZS crosses to lna_bias
+xcore RFIN RFOUT Z ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD VSS lna_core
+xbias EN BAND IBIAS ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD VSS lna_bias
+.ends lna
+
+* lna_core: the signal path from RFIN to RFOUT with its couplings, switches, the servo's sense low-pass and the
+* decoupling of its bias lines
+.subckt lna_core RFIN RFOUT Z ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD VSS
+
+* input: DC block, M1 with R1, common-gate M2
+xcin RFIN X cap_cmim w=76.5u l=76.5u
+xm1 X G1 s1 VSS sg13_lv_nmos w=270u l=0.2u ng=135
+* R1 as drawn: 4 rppd units of w=2u in parallel
+xr1_1 s1 VSS VSS rppd w=2u l=0.705u
+xr1_2 s1 VSS VSS rppd w=2u l=0.705u
+xr1_3 s1 VSS VSS rppd w=2u l=0.705u
+xr1_4 s1 VSS VSS rppd w=2u l=0.705u
+xm2 Y G2 X VSS sg13_lv_nmos w=196u l=0.13u ng=98
+
+* M12 into Y; R12 as drawn: 2 rppd units of w=2u in parallel
+xm12 Y G12 s12 VDD sg13_lv_pmos w=130u l=0.3u ng=65
+xr12_1 VDD s12 VSS rppd w=2u l=2.335u
+xr12_2 VDD s12 VSS rppd w=2u l=2.335u
+
+* active inductor: M3 with Rf, M4 and M5, M6 from its own header; Rf as drawn: 2 rppd units of w=2u in parallel
+xc3 Z G3 cap_cmim w=25.68u l=25.68u
+xr3 ENH G3 VSS rppd w=0.5u l=19.42u
+xm3 VDD G3 s3 VSS sg13_lv_nmos w=54u l=0.13u ng=27
+xrf_1 s3 Y VSS rppd w=2u l=4.56u
+xrf_2 s3 Y VSS rppd w=2u l=4.56u
+xc4 Y G4 cap_cmim w=25.68u l=25.68u
+xr4 VB4 G4 VSS rppd w=0.5u l=78u
+xmf4 VB4 FAST G4 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xmf4p VB4 FASTB G4 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+xm4 D4 G4 VSS VSS sg13_lv_nmos w=166u l=0.13u ng=83
+xm5 Z VCAS D4 VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xms11 s6 ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=50
+xm6 Z VG6 s6 VDD sg13_lv_pmos w=100u l=0.235u ng=50
+xms12 Z ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* noise-cancelling branch into Z
+xc10 X G10 cap_cmim w=25.68u l=25.68u
+xr10 VB10 G10 VSS rppd w=0.5u l=78u
+xmf10 VB10 FAST G10 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmf10p VB10 FASTB G10 VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xm10 D10 G10 VSS VSS sg13_lv_nmos w=94u l=0.13u ng=47
+xm11 Z VCAS D10 VSS sg13_lv_nmos w=24u l=0.13u ng=12
+
+* output follower, its gate coupled from Z and biased from ZR, and DC block
+xc7 Z G7 cap_cmim w=18.16u l=18.16u
+xr7 ZR G7 VSS rppd w=0.5u l=38.8u
+xm7 VDD G7 O VSS sg13_lv_nmos w=64u l=0.13u ng=32
+xm8 O G8 VSS VSS sg13_lv_nmos w=142u l=0.13u ng=71
+xcout O RFOUT cap_cmim w=76.5u l=76.5u
+
+* the servo's sense divider and low-pass beside Z, so that only ZS leaves; xrzb as drawn: 4 rppd units in series
+xrzs Z ZS VSS rppd w=0.5u l=20u
+xrzb_1 ZS zb1 VSS rppd w=0.5u l=71.03u
+xrzb_2 zb1 zb2 VSS rppd w=0.5u l=71.03u
+xrzb_3 zb2 zb3 VSS rppd w=0.5u l=71.03u
+xrzb_4 zb3 VSS VSS rppd w=0.5u l=71.03u
+xczs ZS VSS cap_cmim w=5u l=5u
+
+* bias lines: the filter resistor from lna_bias and the decoupling at the devices they serve
+xri1 VB1 G1 VSS rppd w=0.5u l=3.66u
+xcd1 G1 VSS cap_cmim w=25.68u l=25.68u
+xri2 VB2 G2 VSS rppd w=0.5u l=3.66u
+xcd2 G2 VSS cap_cmim w=36.32u l=36.32u
+xri12 VB12 G12 VSS rppd w=0.5u l=3.66u
+xcd12 G12 VDD cap_cmim w=18.16u l=18.16u
+xri8 VB8 G8 VSS rppd w=0.5u l=3.66u
+xcd8 G8 VSS cap_cmim w=18.16u l=18.16u
+xric ZR VCAS VSS rppd w=0.5u l=3.66u
+xcdc VCAS VSS cap_cmim w=25.68u l=25.68u
+* M6's gate: the servo's compensation capacitor
+xcc VG6 VDD cap_cmim w=25.68u l=25.68u
+
+.ends lna_core
+
+* lna_bias: enable logic, fast start, reference, mirrors, replicas and the Z servo
+.subckt lna_bias EN BAND IBIAS ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD VSS
 
 * enable logic, two devices in series on each side
 xmi1p enbm EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -86,24 +167,18 @@ xmpl1 VB1 PREF VDDB VDD sg13_lv_pmos w=9.695u l=1u ng=2
 xmb1 VB1 VB1 sb1 VSS sg13_lv_nmos w=4u l=0.2u ng=2
 xrb1 sb1 VSS VSS rppd w=1u l=7.7u
 xms3 VB1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xri1 VB1 G1 VSS rppd w=0.5u l=3.66u
-xcd1 G1 VSS cap_cmim w=25.68u l=25.68u
 
 * M2 gate: replica of two fingers on a 0.24 V drop
 xmpl2 VB2 PREF VDDB VDD sg13_lv_pmos w=17.77u l=1u ng=4
 xmb2 VB2 VB2 xrep VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xrx xrep VSS VSS rppd w=1u l=20.97u
 xms4 VB2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xri2 VB2 G2 VSS rppd w=0.5u l=3.66u
-xcd2 G2 VSS cap_cmim w=36.32u l=36.32u
 
 * M12 bias: pmos replica of one finger with its degeneration
 xmnl12 VB12 NREF VSSB VSS sg13_lv_nmos w=4.095u l=1u ng=1
 xmb12 VB12 VB12 sb12 VDD sg13_lv_pmos w=2u l=0.3u ng=1
 xrb12 VDD sb12 VSS rppd w=1u l=38.65u
 xms5 VB12 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xri12 VB12 G12 VSS rppd w=0.5u l=3.66u
-xcd12 G12 VDD cap_cmim w=18.16u l=18.16u
 
 * M4 bias: a replica of four fingers; BAND high adds the second leg through a pmos switch on VDDB
 xmpl4 VB4 PREF VDDB VDD sg13_lv_pmos w=20.815u l=1u ng=4
@@ -121,12 +196,6 @@ xms7 VB10 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmpl8 VB8 PREF VDDB VDD sg13_lv_pmos w=13u l=1u ng=3
 xmb8 VB8 VB8 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xms8 VB8 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xri8 VB8 G8 VSS rppd w=0.5u l=3.66u
-xcd8 G8 VSS cap_cmim w=18.16u l=18.16u
-
-* cascode gates at the Z replica's level, so that M5 and M11 track Z over the corners
-xric ZR VCAS VSS rppd w=0.5u l=3.66u
-xcdc VCAS VSS cap_cmim w=25.68u l=25.68u
 
 * Z reference: replica of one finger of M7 on a 0.28 V drop, which also biases M7's gate; ZREF is 0.645 of ZR with
 * taps 40 mV above and below it for the fast start's window
@@ -139,56 +208,13 @@ xrrh ZRH ZREF VSS rppd w=0.5u l=33.3u
 xrrl ZREF ZRL VSS rppd w=0.5u l=33.3u
 xrrb ZRL VSS VSS rppd w=0.5u l=474.4u
 
-* Z servo: 0.93 of Z through a low-pass against ZREF, driving M6's gate, so that Z sits at 0.69 of ZR
-xrzs Z ZS VSS rppd w=0.5u l=20u
-xrzb ZS VSS VSS rppd w=0.5u l=284.12u
-xczs ZS VSS cap_cmim w=5u l=5u
+* Z servo: ZS, 0.93 of Z through the low-pass in lna_core, against ZREF, driving M6's gate, so that Z sits at
+* 0.69 of ZR; its compensation capacitor xcc sits at M6's gate in lna_core
 xmsa sd ZS stail VSS sg13_lv_nmos w=8u l=1u ng=2
 xmsb2 VG6 ZREF stail VSS sg13_lv_nmos w=8u l=1u ng=2
 xmla sd sd VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
 xmlb VG6 sd VDDB VDD sg13_lv_pmos w=8u l=1u ng=2
 xmst stail NREF VSSB VSS sg13_lv_nmos w=16u l=1u ng=4
-xcc VG6 VDD cap_cmim w=25.68u l=25.68u
 xms10 VG6 ENH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* input: DC block, M1 with R1, common-gate M2
-xcin RFIN X cap_cmim w=76.5u l=76.5u
-xm1 X G1 s1 VSS sg13_lv_nmos w=270u l=0.2u ng=135
-xr1 s1 VSS VSS rppd w=8u l=0.705u
-xm2 Y G2 X VSS sg13_lv_nmos w=196u l=0.13u ng=98
-
-* M12 into Y
-xm12 Y G12 s12 VDD sg13_lv_pmos w=130u l=0.3u ng=65
-xr12 VDD s12 VSS rppd w=4u l=2.335u
-
-* active inductor: M3 with Rf, M4 and M5, M6 from its own header
-xc3 Z G3 cap_cmim w=25.68u l=25.68u
-xr3 ENH G3 VSS rppd w=0.5u l=19.42u
-xm3 VDD G3 s3 VSS sg13_lv_nmos w=54u l=0.13u ng=27
-xrf s3 Y VSS rppd w=4u l=4.56u
-xc4 Y G4 cap_cmim w=25.68u l=25.68u
-xr4 VB4 G4 VSS rppd w=0.5u l=78u
-xmf4 VB4 FAST G4 VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xmf4p VB4 FASTB G4 VDD sg13_lv_pmos w=16u l=0.13u ng=8
-xm4 D4 G4 VSS VSS sg13_lv_nmos w=166u l=0.13u ng=83
-xm5 Z VCAS D4 VSS sg13_lv_nmos w=100u l=0.13u ng=50
-xms11 s6 ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=50
-xm6 Z VG6 s6 VDD sg13_lv_pmos w=100u l=0.235u ng=50
-xms12 Z ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* noise-cancelling branch into Z
-xc10 X G10 cap_cmim w=25.68u l=25.68u
-xr10 VB10 G10 VSS rppd w=0.5u l=78u
-xmf10 VB10 FAST G10 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xmf10p VB10 FASTB G10 VDD sg13_lv_pmos w=8u l=0.13u ng=4
-xm10 D10 G10 VSS VSS sg13_lv_nmos w=94u l=0.13u ng=47
-xm11 Z VCAS D10 VSS sg13_lv_nmos w=24u l=0.13u ng=12
-
-* output follower, its gate coupled from Z and biased from ZR, and DC block
-xc7 Z G7 cap_cmim w=18.16u l=18.16u
-xr7 ZR G7 VSS rppd w=0.5u l=38.8u
-xm7 VDD G7 O VSS sg13_lv_nmos w=64u l=0.13u ng=32
-xm8 O G8 VSS VSS sg13_lv_nmos w=142u l=0.13u ng=71
-xcout O RFOUT cap_cmim w=76.5u l=76.5u
-
-.ends lna
+.ends lna_bias
