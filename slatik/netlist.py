@@ -90,3 +90,60 @@ def value_um(text):
     if not match:
         raise NetlistError(f"cannot read the length {text!r}")
     return float(match.group(1)) * _SCALE[match.group(2)]
+
+
+@dataclass
+class Units:
+    """A resistor held as equal rppd units: NAME_1 ... NAME_N, in parallel or in series."""
+
+    name: str
+    count: int
+    width: float
+    length: float
+    join: str
+    ends: tuple
+    bulk: str
+    instances: list
+
+
+def resistor_units(subcircuit, name):
+    """The units of resistor `name` in a subcircuit: one instance NAME, or NAME_1 to NAME_N."""
+    pattern = re.compile(re.escape(name.lower()) + r"(?:_(\d+))?")
+    found = []
+    for instance in subcircuit.instances:
+        match = pattern.fullmatch(instance.name.lower())
+        if match:
+            found.append((int(match.group(1) or 0), instance))
+    if not found:
+        raise NetlistError(f"subcircuit {subcircuit.name} has no resistor {name} or units {name}_1 ...")
+    found.sort(key=lambda item: item[0])
+    numbers = [number for number, _ in found]
+    if len(found) > 1 and numbers != list(range(1, len(found) + 1)):
+        raise NetlistError(f"the units of {name} in {subcircuit.name} are not numbered 1 to {len(found)}")
+    instances = [instance for _, instance in found]
+    models = {instance.model.lower() for instance in instances}
+    if models != {"rppd"}:
+        raise NetlistError(f"the units of {name} are {', '.join(sorted(models))}, not rppd alone")
+    sizes = {(instance.length_um("w"), instance.length_um("l")) for instance in instances}
+    if len(sizes) != 1:
+        raise NetlistError(f"the units of {name} differ in size")
+    bulks = {instance.nodes[2] for instance in instances if len(instance.nodes) == 3}
+    if len(bulks) != 1 or any(len(instance.nodes) != 3 for instance in instances):
+        raise NetlistError(f"the units of {name} do not share one substrate net")
+    width, length = sizes.pop()
+    ends = [tuple(instance.nodes[:2]) for instance in instances]
+    if len(instances) == 1:
+        join = "single"
+        span = ends[0]
+    elif len(set(ends)) == 1:
+        join = "parallel"
+        span = ends[0]
+    elif all(before[1] == after[0] for before, after in zip(ends, ends[1:])):
+        join = "series"
+        span = (ends[0][0], ends[-1][1])
+        inner = [end[1] for end in ends[:-1]]
+        if len(set(inner)) != len(inner) or set(inner) & set(span):
+            raise NetlistError(f"the series units of {name} do not form one chain")
+    else:
+        raise NetlistError(f"the units of {name} are neither all in parallel nor one series chain")
+    return Units(name, len(instances), width, length, join, span, bulks.pop(), instances)
