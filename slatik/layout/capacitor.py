@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_count, nm, snap_up
+from .geometry import Canvas, Drawn, check_count, nm, snap_up
 from .kit import KitError, ParameterError, load, um
 
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -88,9 +88,9 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
                              bottom_right.right, bottom_left.bottom)
 
     drawn = Drawn(cell=cell, kit=kit, kind="cmim")
-    drawn.terminals[top_net] = Terminal(
-        "TopMetal1", db.Box(top_exit.left, top_exit.top - reach, top_exit.right, top_exit.top))
-    drawn.terminals[bottom_net] = Terminal("Metal5", bottom_exit)
+    drawn.add(
+        top_net, "TopMetal1", db.Box(top_exit.left, top_exit.top - reach, top_exit.right, top_exit.top))
+    drawn.add(bottom_net, "Metal5", bottom_exit)
     area = units * width * length
     drawn.info.update(
         units=units, width=width, length=length, columns=columns, rows=rows, mims=mims,

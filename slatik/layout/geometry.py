@@ -7,32 +7,92 @@ from .kit import ParameterError, load
 DBU = 0.001
 
 
-@dataclass
+@dataclass(frozen=True)
 class Terminal:
     """Where a net can be reached: a box (database units) on one kit layer."""
 
+    net: str
     layer: str
     box: db.Box
 
     def um(self):
         return self.box.to_dtype(DBU)
 
+    def transformed(self, trans):
+        return Terminal(self.net, self.layer, self.box.transformed(trans))
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A guard ring: its kind (ptap or ntap), its net, and its inner and outer edges (database units)."""
+
+    kind: str
+    net: str
+    inner: db.Box
+    outer: db.Box
+
+    def sides(self):
+        inner, outer = self.inner, self.outer
+        return {
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        }
+
+    def transformed(self, trans):
+        return Ring(self.kind, self.net, self.inner.transformed(trans), self.outer.transformed(trans))
+
 
 @dataclass
 class Drawn:
-    """A primitive's cell and its named terminals."""
+    """A primitive's cell, the terminals that a caller may route to, its ring and its outline.
+
+    pins holds every terminal; terminal(net) gives the first of a net, which is
+    the one the primitive names as the net's main terminal.
+    """
 
     cell: db.Cell
     kit: object
     kind: str
-    terminals: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    ring: Ring = None
     bulk_links: list = field(default_factory=list)
     info: dict = field(default_factory=dict)
 
-    def terminal(self, net):
-        if net not in self.terminals:
-            raise KeyError(f"cell {self.cell.name} has no terminal {net}")
-        return self.terminals[net]
+    def add(self, net, layer, box):
+        terminal = Terminal(net, layer, box)
+        self.pins.append(terminal)
+        return terminal
+
+    def replace(self, net, terminals):
+        """The net's terminals become `terminals`, in that order."""
+        self.pins = [pin for pin in self.pins if pin.net != net] + list(terminals)
+
+    def nets(self):
+        return list(dict.fromkeys(pin.net for pin in self.pins))
+
+    def terminals_of(self, net, layer=None):
+        found = [pin for pin in self.pins if pin.net == net and (layer is None or pin.layer == layer)]
+        if not found:
+            where = f" on {layer}" if layer else ""
+            raise KeyError(f"cell {self.cell.name} has no terminal {net}{where}")
+        return found
+
+    def terminal(self, net, layer=None):
+        return self.terminals_of(net, layer)[0]
+
+    @property
+    def terminals(self):
+        """net -> main terminal, for reading only."""
+        first = {}
+        for pin in self.pins:
+            first.setdefault(pin.net, pin)
+        return first
+
+    @property
+    def outline(self):
+        return self.cell.bbox()
 
 
 class Canvas:

@@ -90,6 +90,6 @@ def pair(layout, kind="nmos", width=2.0, length=0.13, fingers=12, unit=2, dummie
         exits = []
         for riser in row.info["risers"][gate]:
             exits.append(canvas.box("Metal3", riser.left, riser.top, riser.right, top))
-        drawn.terminals[gate] = Terminal("Metal3", exits[0])
+        drawn.replace(gate, [Terminal(gate, "Metal3", box) for box in exits])
         drawn.info.setdefault("exits", {})[gate] = exits
     return drawn

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_count, merged_boxes, nm, snap_up
+from .geometry import Canvas, Drawn, check_count, merged_boxes, nm, snap_up
 from .kit import ParameterError, load, um
 from .ring import guard_ring
 
@@ -80,7 +80,8 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
         cell.insert(db.CellInstArray(ring_drawn.cell.cell_index(), db.Trans()))
         ring_info = ring_drawn.info
         reach = ring_info["outer"]
-        drawn.terminals[bulk] = ring_drawn.terminals[bulk]
+        drawn.ring = ring_drawn.ring
+        drawn.pins.extend(ring_drawn.pins)
     else:
         reach = inner
 
@@ -114,7 +115,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
         links.append(base)
     drawn.bulk_links = links
     if links and not ring:
-        drawn.terminals[bulk] = Terminal("Metal1", links[-1])
+        drawn.add(bulk, "Metal1", links[-1])
 
     # metal2 risers out of the row
     risers = {}
@@ -122,7 +123,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
     exit_bottom = reach.bottom - nm(exit_length)
     for net, (side, metal) in zip(nets, points):
         riser = _riser(canvas, rules, metal, side, exit_top if side == "top" else exit_bottom)
-        drawn.terminals[net] = Terminal("Metal2", riser)
+        drawn.add(net, "Metal2", riser)
         risers[net] = riser
 
     drawn.info.update(

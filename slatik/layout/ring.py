@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, check_kind, nm, snap_up
+from .geometry import Canvas, Drawn, Ring, check_kind, nm, snap_up
 from .kit import ParameterError, load
 
 RING_FOR = {"nmos": "ptap", "pmos": "ntap"}
@@ -67,7 +67,9 @@ def guard_ring(layout, kind="ptap", enclose=None, width=0.5, net=None, name=None
 
     contacts = _place_contacts(canvas, outer, inner, ring, cont, cont_space, grid)
     drawn = Drawn(cell=cell, kit=kit, kind=kind)
-    drawn.terminals[net] = Terminal("Metal1", sides["bottom"])
+    drawn.ring = Ring(kind, net, inner, outer)
+    for side in ("bottom", "top", "left", "right"):
+        drawn.add(net, "Metal1", sides[side])
     drawn.info.update(inner=inner, outer=outer, sides=sides, contacts=contacts, net=net)
     return drawn
 
@@ -119,8 +121,8 @@ def enclose(layout, drawn, name, margin=0.5, width=0.5, kit="ihp-sg13g2"):
             canvas.box("Metal1", sides["left"].right, link.bottom, link.right, link.top)
         else:
             canvas.box("Metal1", link.left, link.bottom, sides["right"].left, link.top)
-    result = Drawn(cell=top, kit=kit, kind=drawn.kind, terminals=dict(drawn.terminals))
-    result.terminals[net] = ring.terminals[net]
+    result = Drawn(cell=top, kit=kit, kind=drawn.kind, ring=ring.ring)
+    result.pins = [pin for pin in drawn.pins if pin.net != net] + ring.pins
     result.info.update(drawn.info)
     result.info.update(ring=ring.info, row=drawn)
     return result

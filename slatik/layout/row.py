@@ -143,10 +143,11 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
     bulk_links = _draw_dummy_ties(canvas, rules, strips, nets, bulk, fingers, heads["heads"], active)
 
     drawn = Drawn(cell=cell, kit=kit, kind=kind, bulk_links=bulk_links)
-    drawn.terminals.update(straps["terminals"])
-    drawn.terminals.update(heads["terminals"])
-    if bulk_links:
-        drawn.terminals[bulk] = Terminal("Metal1", bulk_links[0])
+    for pins in heads["terminals"].values():
+        drawn.pins.extend(pins)
+    drawn.pins.extend(straps["terminals"].values())
+    for link in bulk_links:
+        drawn.add(bulk, "Metal1", link)
     drawn.info.update(
         strips=strips, strip_nets=nets, fingers=list(fingers), polys=polys, active=active,
         risers=heads["risers"], buses=heads["buses"], crossings=heads["crossings"], tracks=straps["tracks"],
@@ -259,7 +260,7 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
             crossings.setdefault(net, []).append(
                 {"riser": riser, "bus": bus, "landing": land, "vias": len(columns), "y": y})
     for net in levels:
-        terminals[net] = Terminal("Metal3", risers[net][0])
+        terminals[net] = [Terminal(net, "Metal3", riser) for riser in risers[net]]
     return {"terminals": terminals, "buses": buses, "risers": risers, "heads": head_boxes,
             "exit_top": riser_top, "crossings": crossings}
 
@@ -381,7 +382,7 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, gate_ne
             else:
                 top -= inset
         bar = canvas.box("Metal2", left, bottom, right, top)
-        terminals[net] = Terminal("Metal2", bar)
+        terminals[net] = Terminal(net, "Metal2", bar)
         count_vias, low, high = via_rows(bottom, top)
         used = count_vias * pitch - rules.via_space
         start = low + ((high - low - used) // 2 // rules.grid) * rules.grid
