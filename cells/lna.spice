@@ -12,7 +12,9 @@ xbias EN BAND IBIAS ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD V
 .subckt lna_core RFIN RFOUT Z ZS VB1 VB2 VB12 VB4 VB10 VB8 ZR VG6 ENH ENB FAST FASTB VDD VSS
 
 * input: DC block, M1 with R1, common-gate M2
-xcin RFIN X cap_cmim w=76.5u l=76.5u
+* the DC blocks as drawn: two MIM units in parallel, each within the kit's largest single MIM
+xcin_1 RFIN X cap_cmim w=38.25u l=76.5u
+xcin_2 RFIN X cap_cmim w=38.25u l=76.5u
 xm1 X G1 s1 VSS sg13_lv_nmos w=270u l=0.2u ng=135
 * R1 as drawn: 4 rppd units of w=2u in parallel
 xr1_1 s1 VSS VSS rppd w=2u l=0.705u
@@ -55,7 +57,8 @@ xc7 Z G7 cap_cmim w=18.16u l=18.16u
 xr7 ZR G7 VSS rppd w=0.5u l=38.8u
 xm7 VDD G7 O VSS sg13_lv_nmos w=64u l=0.13u ng=32
 xm8 O G8 VSS VSS sg13_lv_nmos w=142u l=0.13u ng=71
-xcout O RFOUT cap_cmim w=76.5u l=76.5u
+xcout_1 O RFOUT cap_cmim w=38.25u l=76.5u
+xcout_2 O RFOUT cap_cmim w=38.25u l=76.5u
 
 * the servo's sense divider and low-pass beside Z, so that only ZS leaves; xrzb as drawn: 4 rppd units in series
 xrzs Z ZS VSS rppd w=0.5u l=20u

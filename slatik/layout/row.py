@@ -176,14 +176,19 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
     near_top = active.top + rules.poly_endcap
     near_bottom = active.bottom - rules.poly_endcap - head
 
-    def head_box(finger, side, level):
+    # a gate length of an odd number of grid steps puts a finger's centre between grid points
+    def centre_of(finger):
         centre = polys[finger].center().x
+        return centre - centre % rules.grid
+
+    def head_box(finger, side, level):
+        centre = centre_of(finger)
         bottom = near_top + level * step if side == "top" else near_bottom - level * step
         return db.Box(centre - head // 2, bottom, centre + head // 2, bottom + head)
 
     active_fingers = [index for index, key in enumerate(fingers) if key != DUMMY]
-    span_left = polys[active_fingers[0]].center().x - head // 2
-    span_right = polys[active_fingers[-1]].center().x + head // 2
+    span_left = centre_of(active_fingers[0]) - head // 2
+    span_right = centre_of(active_fingers[-1]) + head // 2
 
     head_boxes = {}
     for index, key in enumerate(fingers):
@@ -226,7 +231,7 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
         for run in riser_runs(fingers, members, net):
             # risers of neighbouring runs keep the wide-metal space, as they run in parallel
             left = snap_up(polys[run[0]].center().x - pitch // 2 + rules.metal_wide_space // 2, rules.grid)
-            right = polys[run[-1]].center().x + pitch // 2 - rules.metal_wide_space // 2
+            right = centre_of(run[-1]) + pitch // 2 - rules.metal_wide_space // 2
             right -= right % rules.grid
             left, right = _at_least(left, right, spine, rules.grid)
             count = via_count(right - left - 2 * rules.metal_endcap, rules.via, rules.via_space)
