@@ -76,8 +76,10 @@ def test_repeated_net(layout):
 
 
 def test_bulk_among_terminals(layout):
-    with pytest.raises(ParameterError, match="also a terminal net"):
-        build(layout, join="series", nets=["A", "VSS"])
+    # a resistor to ground, such as a degeneration, ends on its ring's net
+    drawn = build(layout, join="series", nets=["A", "VSS"])
+    assert [pin.layer for pin in drawn.terminals_of("VSS")].count("Metal2") == 1
+    assert drawn.terminal("VSS", "Metal1").box.inside(drawn.ring.outer)
 
 
 @pytest.mark.parametrize("units", [8, 7])

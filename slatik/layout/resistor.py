@@ -24,8 +24,6 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
         raise ParameterError(f"join must be one of {', '.join(JOINS)}, not {join!r}")
     check_resistor_size(kit, width, length)
     nets = _terminal_nets(join, units, nets)
-    if bulk in nets:
-        raise ParameterError(f"the bulk net {bulk} is also a terminal net")
     name = name or f"rppd_{join}_w{width:g}_l{length:g}_n{units}".replace(".", "p")
 
     rules = _Rules.of(kit)

@@ -122,7 +122,8 @@ def enclose(layout, drawn, name, margin=0.5, width=0.5, kit="ihp-sg13g2"):
         else:
             canvas.box("Metal1", link.left, link.bottom, sides["right"].left, link.top)
     result = Drawn(cell=top, kit=kit, kind=drawn.kind, ring=ring.ring)
-    result.pins = [pin for pin in drawn.pins if pin.net != net] + ring.pins
+    # the ring stands for the row's bulk ties; a source strap on the bulk net stays a terminal
+    result.pins = ring.pins + [pin for pin in drawn.pins if pin.net != net or pin.layer != "Metal1"]
     result.info.update(drawn.info)
     result.info.update(ring=ring.info, row=drawn)
     return result

@@ -357,7 +357,8 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, gate_ne
         x = strip.center().x
         canvas.box("Metal1", x - strip_width // 2, active.bottom, x + strip_width // 2, active.top)
 
-    signal = [index for index, net in enumerate(nets) if net != bulk]
+    # a source on the bulk net is strapped like any other; bulk strips of dummies alone are not
+    signal = [index for index, net in enumerate(nets) if net in strap_nets]
     left = strips[signal[0]].center().x - rules.via // 2 - rules.metal_endcap
     right = strips[signal[-1]].center().x + rules.via // 2 + rules.metal_endcap
     left -= left % rules.grid
