@@ -202,13 +202,31 @@ class Block:
         shape of a placed cell may be met only where it holds a terminal of the same net on that layer."""
         space = self._space(layer)
         probe = db.Region(box).sized(space - 1)
+        itself = db.Region(box)
         for other, region in self.drawn.get(layer, {}).items():
-            if other != net and not region.interacting(probe).is_empty():
+            near = region.interacting(probe)
+            if near.is_empty():
+                continue
+            if other != net:
                 raise RouteError(f"{net} on {layer} at {box.to_dtype(0.001)} comes within {space} nm of {other}")
+            # a shape of the same net either joins the new one or keeps the full space: a narrower gap is a
+            # notch, and two cuts must not overlap in part
+            if layer not in self.metals:
+                if not near.is_empty():
+                    raise RouteError(f"{net} on {layer} at {box.to_dtype(0.001)} comes within {space} nm of "
+                                     f"another of its cuts")
+            elif not (near - near.interacting(itself)).is_empty():
+                raise RouteError(f"{net} on {layer} at {box.to_dtype(0.001)} leaves a notch to its own metal")
+        # plates of MIMs and other wide metal keep the wide-metal space, which the kit's deck applies from
+        # 5 um of width
+        wide_space = nm(self.kit.rule("Mn_f")) if layer in ("Metal2", "Metal3", "Metal4", "Metal5") else space
+        wide_probe = db.Region(box).sized(max(space, wide_space) - 1)
         for placed in self.placed:
-            if not placed.outline.overlaps(probe.bbox()) and not placed.outline.touches(probe.bbox()):
+            if not placed.outline.overlaps(wide_probe.bbox()) and not placed.outline.touches(wide_probe.bbox()):
                 continue
             near = placed.shapes(self.layout, self.kit, layer).interacting(probe)
+            near += placed.shapes(self.layout, self.kit, layer).interacting(wide_probe).with_bbox_min(
+                5000, None, False)
             for polygon in near.each():
                 owners = {pin.net for pin in placed.pins if pin.layer == layer and polygon.bbox().overlaps(pin.box)
                           and not db.Region(polygon).interacting(db.Region(pin.box)).is_empty()}
@@ -253,13 +271,13 @@ class Block:
         bottom = box.bottom + (box.height() - (rows * pitch - space)) // 2
         left = snap_down(left, self.grid)
         bottom = snap_down(bottom, self.grid)
-        for row in range(rows):
-            for column in range(columns):
-                x, y = left + column * pitch, bottom + row * pitch
-                cut = db.Box(x, y, x + rule.size, y + rule.size)
-                self._check(net, via, cut)
-                self.canvas.box(via, cut.left, cut.bottom, cut.right, cut.top)
-                self.drawn.setdefault(via, {}).setdefault(net, db.Region()).insert(cut)
+        cuts = [db.Box(left + column * pitch, bottom + row * pitch, left + column * pitch + rule.size,
+                       bottom + row * pitch + rule.size) for row in range(rows) for column in range(columns)]
+        for cut in cuts:
+            self._check(net, via, cut)
+        for cut in cuts:
+            self.canvas.box(via, cut.left, cut.bottom, cut.right, cut.top)
+            self.drawn.setdefault(via, {}).setdefault(net, db.Region()).insert(cut)
         return rows * columns
 
     def stack(self, net, box, lower, upper, route=None):
@@ -346,8 +364,7 @@ class Block:
                 raise RouteError(f"{box.width()} x {box.height()} nm holds no {via}")
             self._check(net, via, box.enlarged(-max(rule.below, rule.above), -max(rule.below, rule.above)))
         for level in levels[1:]:
-            if level != levels[-1]:
-                self._check(net, level, self._padded(box, level))
+            self._check(net, level, self._padded(box, level))
 
     def path(self, net, points, layer, width, route=None):
         """A Manhattan wire of `width` nm through points (nm), each corner squared off."""
@@ -398,3 +415,97 @@ class Block:
     def label(self, net, layer, box):
         """A pin and its text on metal in the block's cell."""
         self.canvas.label(layer, net, db.Box(box))
+
+    def drop(self, terminal, track, width, layer="Metal5", trunk="Metal4", trunk_width=None, near=None,
+             route=None, switch=None):
+        """A landing on the terminal and a straight wire on `layer` from it to the trunk at height `track`
+        (the trunk's centre line), joined to the trunk by a via array.
+
+        switch (height, layer) changes the wire's layer at that height on its way to the trunk. The landing
+        moves along the terminal until the landing, the wire and the array keep clear of every other net.
+        Returns the wire's box."""
+        box = terminal.box
+        along = "x" if box.width() >= box.height() else "y"
+        half_trunk = (trunk_width or width) // 2
+        crossing_rows = (track - half_trunk, track + half_trunk)
+        if along == "x":
+            low, high = box.left + width // 2, box.right - width // 2
+            if high < low:
+                low = high = snap_down(box.center().x, self.grid)
+            middle = (box.left + box.right) // 2
+        else:
+            low = high = snap_down(box.center().x, self.grid)
+            middle = low
+        start = middle if near is None else min(max(near, low), high)
+        step = max(self.grid, snap_up(width // 2, self.grid))
+        candidates = sorted(set(snap_down(value, self.grid) for value in range(low, high + 1, step)) | {
+            snap_down(start, self.grid)}, key=lambda value: (abs(value - start), value))
+        failure = None
+        for centre in candidates:
+            left, right = centre - width // 2, centre - width // 2 + width
+            if along == "x":
+                # at the terminal's edge that faces the trunk, no deeper than the wire is wide
+                depth = min(width, box.height())
+                if abs(box.bottom - track) < abs(box.top - track):
+                    cut = db.Box(max(left, box.left), box.bottom, min(right, box.right), box.bottom + depth)
+                else:
+                    cut = db.Box(max(left, box.left), box.top - depth, min(right, box.right), box.top)
+                cut = self._fit(cut, width)
+            else:
+                end = box.bottom if abs(box.bottom - track) < abs(box.top - track) else box.top - min(width, box.height())
+                if box.width() > width:
+                    left = snap_down(box.center().x - width // 2, self.grid)
+                    right = left + width
+                else:
+                    grow = width - box.width()
+                    left = box.left - snap_up(grow // 2, self.grid)
+                    right = box.right + snap_up(grow - grow // 2, self.grid)
+                cut = db.Box(max(left, box.left), end, min(right, box.right), end + min(width, box.height()))
+            reach_low = min(cut.bottom, crossing_rows[0])
+            reach_high = max(cut.top, crossing_rows[1])
+            pieces = [(layer, db.Box(left, reach_low, right, reach_high))]
+            joint = None
+            if switch is not None:
+                height, second = switch
+                half = width // 2
+                middle = snap_down(height, self.grid)
+                joint = db.Box(left, middle - half, right, middle - half + width)
+                if track < height:
+                    pieces = [(layer, db.Box(left, middle - half, right, reach_high)),
+                              (second, db.Box(left, reach_low, right, middle - half + width))]
+                else:
+                    pieces = [(layer, db.Box(left, reach_low, right, middle - half + width)),
+                              (second, db.Box(left, middle - half, right, reach_high))]
+            last = pieces[-1][0]
+            crossing = db.Box(left, crossing_rows[0], right, crossing_rows[1])
+            try:
+                if terminal.layer != layer:
+                    self._trial(terminal.net, cut, terminal.layer, layer)
+                for level, piece in pieces:
+                    self._check(terminal.net, level, piece)
+                if joint is not None:
+                    self._trial(terminal.net, joint, layer, last)
+                self._trial(terminal.net, crossing, trunk, last)
+            except RouteError as error:
+                failure = error
+                continue
+            trial = Route(terminal.net)
+            if terminal.layer != layer:
+                self.stack(terminal.net, cut, terminal.layer, layer, trial)
+            for level, piece in pieces:
+                self.wire(terminal.net, level, piece, check=False)
+                trial.wires.append((level, piece, "y"))
+            if joint is not None:
+                self.stack(terminal.net, joint, layer, last, trial)
+            self.stack(terminal.net, crossing, trunk, last, trial)
+            if route is not None:
+                route.arrays.extend(trial.arrays)
+                route.wires.extend(trial.wires)
+            return pieces[-1][1]
+        raise RouteError(f"no place on {terminal.net}'s {terminal.layer} terminal at {box.to_dtype(0.001)} "
+                         f"takes a drop to the trunk at {track / 1000} um: {failure}")
+
+    def _fit(self, cut, width):
+        left = snap_up(cut.left, self.grid)
+        right = snap_down(cut.right, self.grid)
+        return db.Box(left, cut.bottom, right, cut.top)
