@@ -18,10 +18,13 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-layout: $(GDS)
+layout: $(GDS) build/gds/lna_core.gds
 
 build/gds/%.gds: cells/%.spice $(SOURCES) | $(PYTHON)
 	$(PYTHON) layout/catalogue.py --out build/gds $*
+
+build/gds/lna_core.gds: cells/lna.spice layout/lna.py $(SOURCES) | $(PYTHON)
+	$(PYTHON) layout/lna.py --out $@
 
 # the catalogue's netlists are the hand-written schematics in cells/
 netlist:
@@ -37,7 +40,9 @@ pytest: | $(PYTHON)
 rings: layout | $(PYTHON)
 	@status=0; for cell in $(CELLS); do \
 	  $(PYTHON) -m slatik.check.guard_ring build/gds/$$cell.gds $$cell --schematic cells/$$cell.spice || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m slatik.check.guard_ring build/gds/lna_core.gds lna_core --schematic cells/lna.spice || status=1; \
+	exit $$status
 
 # a miss with FAST low fails only while signoff/pending does not list check:loop_margin, and one with
 # FAST held high only while it does not list check:fast_start_loop; a run that cannot be made or read
