@@ -34,16 +34,8 @@ WIDE_SPACE = 290
 METAL_SPACE = 210
 METAL_AREA = 144000
 
-GARBLED_MISS = ("listed miss: read_interconnect() hands a garbled value to float(), whose ValueError names "
-                "neither the file nor the layer")
-PAD_AREA_MISS = ("listed miss: stack() pads a middle metal to the box only, so over a 0.29 um square the pad "
-                 "is 0.084 um2, below Mn_d (0.144 um2), and the kit's deck flags M3.d")
 LEFTOVER_MISS = ("listed miss: connect() draws both landings before it checks the path, so a refused route "
                  "leaves its via stacks and Metal3 pads in the block")
-TOP_PAD_MISS = ("listed miss: landing() checks the cuts and the middle pads but not the pad on the landing "
-                "layer, so a Metal3 landing sits on a G riser and its Via2 cuts short D to G")
-DEGREES_MISS = ("listed miss: place() hands rotation to db.Trans as a count of quarter turns, so rotation=90 "
-                "turns the cell by 180 degrees without a word")
 
 
 def nmos(layout, name, nets=("G", "VSS", "D", "VSS"), fingers=10):
@@ -100,7 +92,6 @@ def test_interconnect_missing_via():
         read_interconnect(CASES / "no_via4.itf")
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason=GARBLED_MISS)
 def test_interconnect_garbled_value():
     with pytest.raises(KitError, match="Metal4"):
         read_interconnect(CASES / "garbled_metal4.itf")
@@ -256,7 +247,6 @@ def test_top_via_has_no_wide_space(layout):
     assert steps(region(block.cell, "TopVia1")) == {420}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=PAD_AREA_MISS)
 def test_stack_pad_meets_least_area(layout):
     block = Block(layout, "vias")
     block.stack("TAIL", db.Box(0, 0, 290, 290), "Metal2", "Metal4")
@@ -366,7 +356,6 @@ def test_landing_moves_clear_of_risers(layout):
     assert pad.sized(METAL_SPACE - 1).interacting(gate_metal3(block, placed)).is_empty()
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TOP_PAD_MISS)
 def test_metal3_landing_clear_of_risers(layout):
     block = Block(layout, "top")
     placed = block.place(nmos(layout, "a"), 0, 0)
@@ -410,7 +399,6 @@ def test_pins_follow_placement(layout, rotation, mirror):
     assert (strap.width() > strap.height()) == (rotation % 2 == 0)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=DEGREES_MISS)
 def test_rotation_in_degrees(layout):
     drawn = nmos(layout, "a")
     block = Block(layout, "top")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .geometry import Canvas, Terminal, nm, snap_down, snap_up
+from .geometry import Canvas, nm, snap_down, snap_up
 from .kit import KitError, ParameterError, load
 
 LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -98,9 +98,12 @@ def read_interconnect(path=None):
         if not match:
             continue
         key = "RPSQ" if match.group(1) == "CONDUCTOR" else "RPV"
-        found = re.search(rf"\b{key}=([0-9.eE+-]+)", match.group(3))
+        found = re.search(rf"\b{key}=(\S+)", match.group(3))
         if found:
-            values[match.group(2)] = float(found.group(1))
+            try:
+                values[match.group(2)] = float(found.group(1))
+            except ValueError:
+                raise KitError(f"{path}: cannot read {key} of {match.group(2)}: {found.group(1)!r}") from None
     missing = [name for name in LEVELS + tuple(VIA_BETWEEN.values()) if name not in values]
     if missing:
         raise KitError(f"{path} gives no resistance for {', '.join(missing)}")
@@ -169,13 +172,20 @@ class Block:
         self.grid = self.canvas.grid
         self.vias = via_rules(self.kit)
         self.metals = metal_rules(self.kit)
+        # least metal areas in nm2
+        self.area = {"Metal1": round(self.kit.rule("M1_d") * 1e6)}
+        for level in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            self.area[level] = round(self.kit.rule("Mn_d") * 1e6)
         self.placed = []
         self.drawn = {}
 
     # placement
 
     def place(self, drawn, x=0, y=0, rotation=0, mirror=False, name=None):
-        """An instance of a primitive with its outline's lower left corner at (x, y) nm."""
+        """An instance of a primitive with its outline's lower left corner at (x, y) nm, turned
+        anticlockwise by `rotation` quarter turns (0 to 3) after mirroring about the x axis."""
+        if rotation not in (0, 1, 2, 3):
+            raise ParameterError(f"rotation counts quarter turns, 0 to 3, not {rotation!r}")
         turn = db.Trans(rotation, mirror, 0, 0)
         corner = drawn.outline.transformed(turn).p1
         for value in (x, y):
@@ -295,11 +305,19 @@ class Block:
         return cuts
 
     def _padded(self, box, layer):
+        """A pad over `box` at least the layer's width on each side and its least area."""
         least = self.metals[layer].width
-        if box.width() >= least and box.height() >= least:
-            return box
         grow_x = max(0, least - box.width())
         grow_y = max(0, least - box.height())
+        area = self.area.get(layer, 0)
+        if (box.width() + grow_x) * (box.height() + grow_y) < area:
+            # lengthen along the longer side
+            if box.width() + grow_x >= box.height() + grow_y:
+                grow_x = snap_up(-(-area // (box.height() + grow_y)) - box.width(), 2 * self.grid)
+            else:
+                grow_y = snap_up(-(-area // (box.width() + grow_x)) - box.height(), 2 * self.grid)
+        if not grow_x and not grow_y:
+            return box
         return db.Box(box.left - snap_up(grow_x // 2, self.grid), box.bottom - snap_up(grow_y // 2, self.grid),
                       box.right + snap_up(grow_x // 2, self.grid), box.top + snap_up(grow_y // 2, self.grid))
 
