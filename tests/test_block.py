@@ -34,8 +34,6 @@ WIDE_SPACE = 290
 METAL_SPACE = 210
 METAL_AREA = 144000
 
-LEFTOVER_MISS = ("listed miss: connect() draws both landings before it checks the path, so a refused route "
-                 "leaves its via stacks and Metal3 pads in the block")
 
 
 def nmos(layout, name, nets=("G", "VSS", "D", "VSS"), fingers=10):
@@ -278,7 +276,6 @@ def test_route_across_another_wire(two_rows):
         block.connect(first.terminal("OUTP"), second.terminal("OUTP"), "Metal4", 1000)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=LEFTOVER_MISS)
 def test_refused_route_draws_nothing(two_rows):
     block, first, second = two_rows
     block.wire("BIAS", "Metal4", db.Box(10000, -5000, 10500, 10000))

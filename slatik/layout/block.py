@@ -414,6 +414,20 @@ class Block:
         corner 'xy' runs along x from the first landing and then along y; 'yx' the other way round."""
         if first.net != second.net:
             raise RouteError(f"a route cannot join {first.net} and {second.net}")
+        # a refused route leaves nothing behind: what it drew is taken out again
+        saved = {level: {net: region.dup() for net, region in nets.items()} for level, nets in self.drawn.items()}
+        self.canvas.journal = []
+        try:
+            return self._connect(first, second, layer, width, corner, near)
+        except RouteError:
+            for index, shape in reversed(self.canvas.journal):
+                self.cell.shapes(index).erase(shape)
+            self.drawn = saved
+            raise
+        finally:
+            self.canvas.journal = None
+
+    def _connect(self, first, second, layer, width, corner, near):
         route = Route(first.net)
         start = self.landing(first, layer, width, near=near[0], route=route)
         end = self.landing(second, layer, width, near=near[1], route=route)

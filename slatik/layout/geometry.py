@@ -105,6 +105,7 @@ class Canvas:
         self.cell = cell
         self.kit = kit
         self.grid = nm(kit.rule("grid"))
+        self.journal = None
 
     def index(self, name):
         layer, datatype = self.kit.layer(name)
@@ -115,7 +116,9 @@ class Canvas:
         for value in (box.left, box.bottom, box.right, box.top):
             if value % self.grid:
                 raise ParameterError(f"{name} shape {box} is off the kit's {self.grid} nm grid")
-        self.cell.shapes(self.index(name)).insert(box)
+        shape = self.cell.shapes(self.index(name)).insert(box)
+        if self.journal is not None:
+            self.journal.append((self.index(name), shape))
         return box
 
     def label(self, layer, text, box):
