@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from slatik.layout.kit import KitError, ParameterError, load
-from slatik.layout.resistor import _Rules, resistor_array
+from slatik.layout.resistor import resistor_array
+from slatik.layout.rules import rules_of
 from tests.kits import SwappedKit
 from tests.nets import trace
 
@@ -178,7 +179,7 @@ def test_catalogue_ladder(catalogue, layout):
     ({"Sal_b": 0.1, "pSD_b": 0.1, "Gat_b": 1.0}, 1000),
 ])
 def test_unit_space_is_the_greatest_need(changes, space):
-    assert _Rules.of(SwappedKit(**changes)).unit_space == space
+    assert rules_of(SwappedKit(**changes)).rppd_unit_space == space
 
 
 def test_catalogue_ladder_substrate_tied_by_ring(catalogue, layout):

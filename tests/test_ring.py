@@ -3,6 +3,7 @@ import klayout.db as db
 import pytest
 
 from slatik.layout.kit import load
+from slatik.layout.rules import rules_of
 from tests.nets import flat_regions
 
 
@@ -41,7 +42,7 @@ def ring_faults(cell, kind, net):
         if not regions["NWell"].interacting(active).is_empty():
             faults.append("a ptap ring lies in NWell")
     else:
-        enclosure = int(round(kit.rule("NW_e") * 1000))
+        enclosure = rules_of(kit).nwell_active_enclosure
         if not (active.sized(enclosure) - regions["NWell"]).is_empty():
             faults.append("NWell does not enclose the ring")
         if not regions["pSD"].interacting(active).is_empty():

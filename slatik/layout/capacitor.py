@@ -1,12 +1,10 @@
 import math
-import re
 
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, check_count, nm, snap_up
-from .kit import KitError, ParameterError, load, um
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+from .geometry import Canvas, Drawn, check_count, nm
+from .kit import ParameterError, load, um
+from .rules import rules_of
 
 
 def capacitor(layout, capacitance=None, width=None, length=None, units=None, name=None,
@@ -19,6 +17,7 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
     plates, and each plate leaves the array on its own metal.
     """
     kit = load(kit)
+    rules = rules_of(kit)
     limits = mim_limits(kit)
     if units is not None:
         check_count("units", units)
@@ -31,7 +30,7 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
     else:
         units = units or 1
     check_mim_size(kit, limits, width, length)
-    least_exit = kit.rule("TM1_a")
+    least_exit = rules.top_metal_width / 1000
     if exit_length < least_exit - 1e-9:
         raise ParameterError(f"exit length {exit_length} um is below the TopMetal1 minimum width {least_exit:g} um")
     top_net, bottom_net = nets
@@ -46,7 +45,7 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
     # the PCell's top plate spans its TopVia1 columns only, so a side under 2.4 um gets
     # a plate narrower than TopMetal1 may be
     plate = min(unit["top"].width(), unit["top"].height())
-    if plate < nm(least_exit):
+    if plate < rules.top_metal_width:
         layout.delete_cell(pcell.cell_index())
         raise ParameterError(
             f"the kit's cmim PCell draws a {plate / 1000:g} um TopMetal1 plate for {width:g} x {length:g} um, "
@@ -57,7 +56,7 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
     # near-square array of units filled row by row from the bottom, the bottom plates of neighbours abutting
     columns = math.ceil(math.sqrt(units))
     rows = math.ceil(units / columns)
-    gap = snap_up(max(nm(kit.rule("Mim_b")), 2 * nm(kit.rule("Mim_c"))), nm(kit.rule("grid")))
+    gap = rules.mim_gap
     step_x = unit["mim"].width() + gap
     step_y = unit["mim"].height() + gap
     shifts = [db.Vector((index % columns) * step_x, (index // columns) * step_y) for index in range(units)]
@@ -102,30 +101,20 @@ def capacitor(layout, capacitance=None, width=None, length=None, units=None, nam
 
 def mim_limits(kit):
     """Area capacitance (F/um2), side limits (um) and largest area of one MIM (um2) from the kit."""
-    area_capacitance = si_value(kit, "cmim_caspec") * 1e-12
-    largest = min(kit.rule("Mim_g"), si_value(kit, "cmim_maxC") / area_capacitance)
+    rules = rules_of(kit)
+    area_capacitance = rules.cmim_area_capacitance
+    largest = min(rules.mim_max_area / 1e6, rules.cmim_max_capacitance / area_capacitance)
     return {
         "area_capacitance": area_capacitance,
-        "least_side": max(kit.rule("cmim_minLW"), kit.rule("Mim_a")),
-        "greatest_side": kit.rule("cmim_maxLW"),
-        "least_area": kit.rule("Mim_f"),
+        "least_side": max(rules.cmim_min_side, rules.mim_min_side) / 1000,
+        "greatest_side": rules.cmim_max_side / 1000,
+        "least_area": rules.mim_min_area / 1e6,
         "greatest_area": largest,
     }
 
 
-def si_value(kit, key):
-    """A kit value such as '1.5m' or '8p' as a plain number."""
-    if key not in kit.rules:
-        raise KitError(f"kit {kit.name} gives no rule {key}")
-    text = str(kit.rules[key])
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([fpnum]?)\s*", text)
-    if not match:
-        raise KitError(f"cannot read the kit value {key} = {text!r}")
-    return float(match.group(1)) * _SI[match.group(2)]
-
-
 def check_mim_size(kit, limits, width, length):
-    grid = nm(kit.rule("grid"))
+    grid = rules_of(kit).grid
     for label, value in (("width", width), ("length", length)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ParameterError(f"MIM {label} must be a number of um, not {value!r}")
@@ -157,7 +146,7 @@ def _size_from_capacitance(kit, limits, capacitance, units):
         units = needed
     elif units < needed:
         raise ParameterError(f"{capacitance:g} pF needs at least {needed} MIM units, not {units}")
-    grid = nm(kit.rule("grid"))
+    grid = rules_of(kit).grid
     steps = round(math.sqrt(area / units) * 1000 / grid)
     if (steps * grid / 1000) ** 2 > limits["greatest_area"]:
         steps -= 1

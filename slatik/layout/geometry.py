@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .kit import ParameterError, load
+from .rules import rules_of
 
 DBU = 0.001
 
@@ -104,7 +105,7 @@ class Canvas:
         self.layout = layout
         self.cell = cell
         self.kit = kit
-        self.grid = nm(kit.rule("grid"))
+        self.grid = rules_of(kit).grid
 
     def index(self, name):
         layer, datatype = self.kit.layer(name)
@@ -162,13 +163,13 @@ def check_kind(kind, allowed=("nmos", "pmos")):
 
 def check_size(kit, kind, width, length):
     """Width of one finger and gate length, in um, against the kit's minima and grid."""
-    min_width = kit.min_width(kind)
-    min_length = kit.min_length(kind)
+    rules = rules_of(kit)
+    min_width, min_length = (value / 1000 for value in rules.mos_minimum(kind))
     if width < min_width - 1e-9:
-        raise ParameterError(f"finger width {width} um is below the kit's minimum {min_width} um for {kind}")
+        raise ParameterError(f"finger width {width} um is below the kit's minimum {min_width:g} um for {kind}")
     if length < min_length - 1e-9:
-        raise ParameterError(f"gate length {length} um is below the kit's minimum {min_length} um for {kind}")
-    grid = nm(kit.rule("grid"))
+        raise ParameterError(f"gate length {length} um is below the kit's minimum {min_length:g} um for {kind}")
+    grid = rules.grid
     for name, value in (("finger width", width), ("gate length", length)):
         if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % grid:
             raise ParameterError(f"{name} {value} um is off the kit's {grid} nm grid")

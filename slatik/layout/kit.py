@@ -50,7 +50,10 @@ class Kit:
             raise KitError(f"kit {self.name} gives no rule {key}")
         value = self.rules[key]
         if isinstance(value, str):
-            return si_to_um(value)
+            try:
+                return si_to_um(value)
+            except KitError:
+                raise KitError(f"cannot read the kit value {key} = {value!r}") from None
         return float(value)
 
     def layer(self, name):
@@ -60,12 +63,6 @@ class Kit:
         if name not in self.layers:
             raise KitError(f"kit {self.name} has no layer {name}")
         return self.layers[name]
-
-    def min_width(self, kind):
-        return self.rule(f"{kind}_minW")
-
-    def min_length(self, kind):
-        return self.rule(f"{kind}_minL")
 
 
 def _read_layer_properties(path):
@@ -99,8 +96,13 @@ def um(value):
     return f"{round(value, 4):g}u"
 
 
-@lru_cache(maxsize=None)
 def load(name="ihp-sg13g2"):
+    """The kit of that name, loaded once, or a kit that is already loaded."""
     if isinstance(name, Kit):
         return name
+    return _load(name)
+
+
+@lru_cache(maxsize=None)
+def _load(name):
     return Kit(name)

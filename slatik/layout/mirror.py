@@ -1,7 +1,8 @@
-from .geometry import Canvas, centred, check_count, check_kind, nm
+from .geometry import Canvas, centred, check_count, check_kind
 from .kit import ParameterError, load
 from .ring import enclose
 from .row import DUMMY, Member, draw_row
+from .rules import rules_of
 
 
 def mirror_order(unit, ratio, ref_units):
@@ -53,12 +54,11 @@ def mirror(layout, kind="nmos", width=2.0, length=0.5, unit=2, ratio=4, ref_unit
 def _draw_tie(layout, row, kit, net):
     """Metal3 bar over the net's drain track from riser to riser, joined to the track by an array of Via2."""
     canvas = Canvas(layout, row.cell, kit)
-    grid = nm(kit.rule("grid"))
-    # the kit's rule file gives Via2 no values of its own; Via1's hold for it
-    via = nm(kit.rule("V1_a"))
-    space = nm(kit.rule("V1_b"))
-    wide_space = nm(kit.rule("V1_b1"))
-    enclosure = nm(kit.rule("Mn_c"))
+    rules = rules_of(kit)
+    grid = rules.grid
+    via = rules.via2
+    space = rules.via2_space
+    enclosure = rules.metal_enclosure
     risers = row.info["risers"][net]
     track = row.info["tracks"][net]["bar"]
     left = min(riser.left for riser in risers)
@@ -70,8 +70,8 @@ def _draw_tie(layout, row, kit, net):
     first = min(riser.center().x for riser in risers)
     last = max(riser.center().x for riser in risers)
     columns = _centres(first, last, via + space, grid)
-    if len(rows) > 3 and len(columns) > 3:
-        columns = _centres(first, last, via + wide_space, grid)
+    if len(rows) > rules.via2_wide_count and len(columns) > rules.via2_wide_count:
+        columns = _centres(first, last, via + rules.via2_wide_space, grid)
     vias = []
     for y in rows:
         for x in columns:

@@ -1,8 +1,9 @@
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, check_count, merged_boxes, nm, snap_up
+from .geometry import Canvas, Drawn, check_count, merged_boxes, nm
 from .kit import ParameterError, load, um
 from .ring import guard_ring
+from .rules import rules_of
 
 JOINS = ("series", "parallel", "ladder")
 
@@ -28,7 +29,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
         raise ParameterError(f"the bulk net {bulk} is also a terminal net")
     name = name or f"rppd_{join}_w{width:g}_l{length:g}_n{units}".replace(".", "p")
 
-    rules = _Rules.of(kit)
+    rules = rules_of(kit)
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
     pcell = layout.create_cell("rppd", "SG13_dev", {"w": um(width), "l": um(length)})
@@ -38,7 +39,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
 
     # units left to right, dummies first and last
     count = units + 2 * bool(dummies)
-    pitch = unit["poly"].width() + rules.unit_space
+    pitch = unit["poly"].width() + rules.rppd_unit_space
     roles = ["dummy"] * bool(dummies) + ["unit"] * units + ["dummy"] * bool(dummies)
     placed = []
     for position, role in enumerate(roles):
@@ -99,7 +100,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
                 links.append(canvas.box("Metal1", min(edge, head.left), head.bottom,
                                         max(edge, head.right), head.top))
         else:
-            width_link = rules.m1_width
+            width_link = rules.m1_bar_width
             if outward_left:
                 bar = db.Box(inner.left, inner.bottom, inner.left + width_link, entry["top"].top)
             else:
@@ -111,7 +112,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
                            max(bar.right, head.right), head.top)
     if len(links) == 2 and not ring:
         # a bar under the row joins the two dummies' bars
-        base = canvas.box("Metal1", inner.left, inner.bottom, inner.right, inner.bottom + rules.m1_width)
+        base = canvas.box("Metal1", inner.left, inner.bottom, inner.right, inner.bottom + rules.m1_bar_width)
         links.append(base)
     drawn.bulk_links = links
     if links and not ring:
@@ -135,13 +136,13 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
 
 def check_resistor_size(kit, width, length):
     """Width and length of one rppd unit, in um, against the kit's minima and grid."""
-    for label, value, key in (("width", width, "rppd_minW"), ("length", length, "rppd_minL")):
-        least = kit.rule(key)
+    rules = rules_of(kit)
+    grid = rules.grid
+    for label, value, least in (("width", width, rules.rppd_min_width), ("length", length, rules.rppd_min_length)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ParameterError(f"rppd {label} must be a number of um, not {value!r}")
-        if value < least - 1e-9:
-            raise ParameterError(f"rppd {label} {value} um is below the kit's minimum {least:g} um")
-        grid = nm(kit.rule("grid"))
+        if value < least / 1000 - 1e-9:
+            raise ParameterError(f"rppd {label} {value} um is below the kit's minimum {least / 1000:g} um")
         if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % grid:
             raise ParameterError(f"rppd {label} {value} um is off the kit's {grid} nm grid")
 
@@ -156,25 +157,6 @@ def _terminal_nets(join, units, nets):
     if len(set(nets)) != len(nets):
         raise ParameterError(f"terminal nets {nets} repeat a name")
     return nets
-
-
-class _Rules:
-    @classmethod
-    def of(cls, kit):
-        rules = cls()
-        rules.grid = nm(kit.rule("grid"))
-        rules.via = nm(kit.rule("V1_a"))
-        rules.via_space = nm(kit.rule("V1_b"))
-        rules.via_endcap = nm(kit.rule("V1_c1"))
-        rules.m1_width = snap_up(max(nm(kit.rule("M1_a")), nm(kit.rule("Cnt_a")) + 2 * nm(kit.rule("M1_c1"))),
-                                 rules.grid)
-        rules.m2_width = nm(kit.rule("Mn_a"))
-        rules.m2_endcap = nm(kit.rule("Mn_c1"))
-        # neighbouring units keep their salicide blocks and implants apart by the kit's spaces
-        salblock = nm(kit.rule("Sal_b")) + 2 * nm(kit.rule("Sal_c"))
-        implant = nm(kit.rule("pSD_b")) + 2 * nm(kit.rule("Rppd_b"))
-        rules.unit_space = snap_up(max(salblock, implant, nm(kit.rule("Gat_b"))), rules.grid)
-        return rules
 
 
 def _read_pcell(layout, pcell, kit):
@@ -192,7 +174,7 @@ def _read_pcell(layout, pcell, kit):
 def _riser(canvas, rules, metal, side, end):
     """Via1 row on a Metal1 head or strap and a Metal2 riser from it to `end`."""
     pitch = rules.via + rules.via_space
-    span = metal.width() - 2 * rules.via_endcap
+    span = metal.width() - 2 * rules.via_m1_endcap
     vias = max(1, (span + rules.via_space) // pitch)
     used = vias * pitch - rules.via_space
     first = metal.left + (metal.width() - used) // 2
@@ -202,8 +184,8 @@ def _riser(canvas, rules, metal, side, end):
     for index in range(vias):
         x = first + index * pitch
         canvas.box("Via1", x, y, x + rules.via, y + rules.via)
-    pad = db.Box(first - rules.m2_endcap, y - rules.m2_endcap,
-                 first + used + rules.m2_endcap, y + rules.via + rules.m2_endcap)
+    pad = db.Box(first - rules.metal_endcap, y - rules.metal_endcap,
+                 first + used + rules.metal_endcap, y + rules.via + rules.metal_endcap)
     canvas.box("Metal2", pad.left, pad.bottom, pad.right, pad.top)
     if side == "top":
         return canvas.box("Metal2", pad.left, pad.bottom, pad.right, end)

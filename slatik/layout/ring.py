@@ -2,6 +2,7 @@ import klayout.db as db
 
 from .geometry import Canvas, Drawn, Ring, check_kind, nm, snap_up
 from .kit import ParameterError, load
+from .rules import rules_of
 
 RING_FOR = {"nmos": "ptap", "pmos": "ntap"}
 
@@ -18,12 +19,10 @@ def guard_ring(layout, kind="ptap", enclose=None, width=0.5, net=None, name=None
     check_kind(kind, ("ptap", "ntap"))
     if enclose is None or enclose.empty() or enclose.width() <= 0 or enclose.height() <= 0:
         raise ParameterError("a guard ring needs a box to enclose")
-    grid = nm(kit.rule("grid"))
-    cont = nm(kit.rule("Cnt_a"))
-    cont_space = nm(kit.rule("Cnt_b"))
-    cont_enclosure = nm(kit.rule("Cnt_c"))
+    rules = rules_of(kit)
+    grid = rules.grid
     ring = snap_up(nm(width), grid)
-    least = cont + 2 * cont_enclosure
+    least = rules.cont + 2 * rules.cont_active_enclosure
     if ring < least:
         raise ParameterError(f"ring width {width} um is below {least / 1000} um, the least that holds a contact")
     net = net or ("VSS" if kind == "ptap" else "VDD")
@@ -45,12 +44,12 @@ def guard_ring(layout, kind="ptap", enclose=None, width=0.5, net=None, name=None
         canvas.box("Metal1", box.left, box.bottom, box.right, box.top)
 
     if kind == "ptap":
-        implant = nm(kit.rule("pSD_c1"))
+        implant = rules.psd_active_enclosure
         for box in sides.values():
             grown = box.enlarged(implant, implant)
             canvas.box("pSD", grown.left, grown.bottom, grown.right, grown.top)
     else:
-        well = nm(kit.rule("NW_e"))
+        well = rules.nwell_active_enclosure
         grown = outer.enlarged(well, well)
         if fill_well:
             canvas.box("NWell", grown.left, grown.bottom, grown.right, grown.top)
@@ -65,7 +64,7 @@ def guard_ring(layout, kind="ptap", enclose=None, width=0.5, net=None, name=None
                             db.Box(hollow.right, hollow.bottom, grown.right, hollow.top)):
                     canvas.box("NWell", box.left, box.bottom, box.right, box.top)
 
-    contacts = _place_contacts(canvas, outer, inner, ring, cont, cont_space, grid)
+    contacts = _place_contacts(canvas, outer, inner, ring, rules.cont, rules.cont_space, grid)
     drawn = Drawn(cell=cell, kit=kit, kind=kind)
     drawn.ring = Ring(kind, net, inner, outer)
     for side in ("bottom", "top", "left", "right"):

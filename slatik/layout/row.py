@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import Canvas, Drawn, Terminal, centred, check_count, check_size, merged_boxes, nm, snap_up
-from .kit import um
-from .kit import ParameterError
+from .geometry import Canvas, Drawn, Terminal, centred, check_count, check_size, merged_boxes, snap_up
+from .kit import ParameterError, um
+from .rules import rules_of
 
 DUMMY = "dummy"
 STRAP_INSET = 200  # nm; see _draw_straps
@@ -17,53 +17,6 @@ class Member:
     gate: str
     source: str
     drain: str
-
-
-@dataclass
-class Rules:
-    cont: int
-    cont_space: int
-    poly_cont_enclosure: int
-    cont_poly_to_active: int
-    poly_endcap: int
-    poly_space: int
-    m1_space: int
-    via: int
-    via_space: int
-    via_m1_enclosure: int
-    via_m1_endcap: int
-    metal_width: int
-    metal_space: int
-    metal_wide_space: int
-    metal_wide_width: int
-    metal_enclosure: int
-    metal_endcap: int
-    metal_area: float
-    grid: int
-
-    @classmethod
-    def of(cls, kit):
-        return cls(
-            cont=nm(kit.rule("Cnt_a")),
-            cont_space=nm(kit.rule("Cnt_b")),
-            poly_cont_enclosure=nm(kit.rule("Cnt_d")),
-            cont_poly_to_active=nm(kit.rule("Cnt_e")),
-            poly_endcap=nm(kit.rule("Gat_c")),
-            poly_space=nm(kit.rule("Gat_b")),
-            m1_space=nm(kit.rule("M1_b")),
-            via=nm(kit.rule("V1_a")),
-            via_space=nm(kit.rule("V1_b")),
-            via_m1_enclosure=nm(kit.rule("V1_c")),
-            via_m1_endcap=nm(kit.rule("V1_c1")),
-            metal_width=nm(kit.rule("Mn_a")),
-            metal_space=nm(kit.rule("Mn_b")),
-            metal_wide_space=nm(kit.rule("Mn_e")),
-            metal_wide_width=nm(kit.rule("Mn_e_w")),
-            metal_enclosure=nm(kit.rule("Mn_c")),
-            metal_endcap=nm(kit.rule("Mn_c1")),
-            metal_area=kit.rule("Mn_d") * 1e6,
-            grid=nm(kit.rule("grid")),
-        )
 
 
 def assign_strips(fingers, members, bulk, dummies):
@@ -125,7 +78,7 @@ def draw_row(layout, name, kit, kind, width, length, fingers, members, bulk,
     """
     check_size(kit, kind, width, length)
     check_count("fingers", len(fingers))
-    rules = Rules.of(kit)
+    rules = rules_of(kit)
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
 
@@ -250,9 +203,10 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
         for bus in buses[net]:
             y = _pad_centre(bus, active, pad_height, rules)
             half = rules.via // 2
+            half_via2 = rules.via2 // 2
             for x in columns:
                 canvas.box("Via1", x - half, y - half, x + half, y + half)
-                canvas.box("Via2", x - half, y - half, x + half, y + half)
+                canvas.box("Via2", x - half_via2, y - half_via2, x + half_via2, y + half_via2)
             canvas.box("Metal2", centre - pad_length // 2, y - pad_height // 2,
                        centre + pad_length // 2, y + pad_height // 2)
             land = canvas.box("Metal3", centre - landing // 2, y - pad_height // 2,
