@@ -147,11 +147,10 @@ def test_dummies_at_both_ends(drawn):
 def test_gate_reaches_reference_drain(drawn):
     kit = load()
     gate = trace(drawn.cell, kit, "Metal3", drawn.terminal("IN").box)
-    tracks = drawn.info["tracks"]
-    assert touches(gate["Metal2"], tracks["IN"]["bar"])
+    assert touches(gate["Metal2"], drawn.terminal("IN", "Metal2").box)
     assert not gate["Cont"].is_empty()
-    for riser in drawn.info["risers"]["IN"]:
-        assert touches(gate["Metal3"], riser)
+    for riser in drawn.terminals_of("IN", "Metal3"):
+        assert touches(gate["Metal3"], riser.box)
     strips = [strip for strip, net in zip(drawn.info["strips"], drawn.info["strip_nets"]) if net == "IN"]
     assert strips
     for strip in strips:
@@ -162,7 +161,7 @@ def test_output_and_source_apart_from_gate(drawn):
     kit = load()
     gate = trace(drawn.cell, kit, "Metal3", drawn.terminal("IN").box)
     for net in ("OUT", "S"):
-        assert not touches(gate["Metal2"], drawn.info["tracks"][net]["bar"]), net
+        assert not touches(gate["Metal2"], drawn.terminal(net).box), net
     output = trace(drawn.cell, kit, "Metal2", drawn.terminal("OUT").box)
     assert output["Metal3"].is_empty()
     assert output["GatPoly"].is_empty()
@@ -198,12 +197,12 @@ def test_drain_strips_equal_per_unit(drawn):
 
 def test_tie_vias_at_least_pitch(drawn):
     vias = sorted({box.center().x for box in drawn.info["tie"]["vias"]})
-    risers = sorted(box.center().x for box in drawn.info["risers"]["IN"])
+    risers = sorted(riser.box.center().x for riser in drawn.terminals_of("IN", "Metal3"))
     pitch = 410
     assert len(vias) > 1
     assert all(right - left == pitch for left, right in zip(vias, vias[1:]))
     assert vias[0] - risers[0] < pitch and risers[-1] - vias[-1] < pitch
-    track = drawn.info["tracks"]["IN"]["bar"]
+    track = drawn.terminal("IN", "Metal2").box
     for via in drawn.info["tie"]["vias"]:
         assert track.contains(via.p1) and track.contains(via.p2)
 
@@ -218,7 +217,7 @@ def test_tie_rows_fill_track(layout, width, rows, column_pitch):
     assert len(vias) == len(xs) * len(ys)
     assert all(high - low == 410 for low, high in zip(ys, ys[1:]))
     assert all(right - left == column_pitch for left, right in zip(xs, xs[1:]))
-    track = drawn.info["tracks"]["IN"]["bar"]
+    track = drawn.terminal("IN", "Metal2").box
     assert ys[0] - 95 - track.bottom < 410 and track.top - ys[-1] - 95 < 410
 
 
@@ -234,13 +233,13 @@ def test_ring_of_kind(layout, kind, implant, other):
     regions = flat_regions(ring, load(), [implant, other])
     assert not regions[implant].is_empty()
     assert regions[other].is_empty()
-    row = drawn.info["row"].cell.bbox()
-    assert drawn.info["ring"]["inner"].contains(row.p1) and drawn.info["ring"]["inner"].contains(row.p2)
+    assert drawn.ring.kind == {"nmos": "ptap", "pmos": "ntap"}[kind]
+    assert drawn.info["row"].cell.bbox().inside(drawn.ring.inner)
 
 
 def test_without_ring(layout):
     drawn = build(layout, ring=False)
-    assert "ring" not in drawn.info
+    assert drawn.ring is None
     assert drawn.cell.name == "dut"
 
 
@@ -278,4 +277,4 @@ def test_missing_tie_is_found(layout):
     drawn = module.build(layout)
     gate = trace(drawn.cell, load(), "Metal3", drawn.terminal("IN").box)
     assert not gate["Metal3"].is_empty()
-    assert not touches(gate["Metal2"], drawn.info["tracks"]["IN"]["bar"])
+    assert not touches(gate["Metal2"], drawn.terminal("IN", "Metal2").box)

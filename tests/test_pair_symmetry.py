@@ -36,7 +36,7 @@ def test_gates_alike(drawn):
 
 
 def test_gate_exits_equal(drawn):
-    exits = drawn.info["exits"]
+    exits = {gate: [pin.box for pin in drawn.terminals_of(gate)] for gate in ("GA", "GB")}
     heights = {gate: sorted(box.height() for box in boxes) for gate, boxes in exits.items()}
     assert heights["GA"] == heights["GB"]
     tops = {box.top for boxes in exits.values() for box in boxes}
@@ -77,8 +77,8 @@ def test_source_vias_split_evenly(drawn):
 
 
 def test_drain_straps_same_length(drawn):
-    tracks = drawn.info["tracks"]
-    assert tracks["DA"]["bar"].width() == tracks["DB"]["bar"].width() == tracks["S"]["bar"].width()
+    widths = {net: drawn.terminal(net, "Metal2").box.width() for net in ("DA", "DB", "S")}
+    assert widths["DA"] == widths["DB"] == widths["S"]
 
 
 def test_drain_vias_even_units(layout):

@@ -111,7 +111,7 @@ def test_ladder_taps_are_distinct(layout, units):
 
 def test_tap_terminals_leave_the_ring(layout):
     drawn = build(layout, units=8)
-    outer = drawn.info["ring"]["outer"]
+    outer = drawn.ring.outer
     for net, terminal in drawn.terminals.items():
         if net == "VSS":
             continue
@@ -185,8 +185,8 @@ def test_unit_space_is_the_greatest_need(changes, space):
 def test_catalogue_ladder_substrate_tied_by_ring(catalogue, layout):
     # signoff's LVS matches an rppd by its two ends, so the ring is the substrate tie
     drawn, _ = catalogue.CELLS["rppd_ladder"](layout)
-    ring = drawn.info["ring"]
-    assert ring is not None and ring["net"] == "VSS"
+    ring = drawn.ring
+    assert ring is not None and (ring.kind, ring.net) == ("ptap", "VSS")
     for entry in drawn.info["placed"]:
-        assert entry["extent"].inside(ring["inner"])
-    assert drawn.terminal("VSS").box.inside(ring["outer"])
+        assert entry["extent"].inside(ring.inner)
+    assert drawn.terminal("VSS").box.inside(ring.outer)

@@ -80,7 +80,7 @@ def cut(cell, layers, box):
 
 def test_gap_is_found(ring_cell):
     drawn, net = ring_cell
-    inner = drawn.info["inner"]
+    inner = drawn.ring.inner
     gap = db.Box(inner.center().x - 200, inner.top - 10, inner.center().x + 200, inner.top + 2000)
     cut(drawn.cell, ["Activ", "Metal1", "Cont"], gap)
     assert "Activ is not one closed ring" in ring_faults(drawn.cell, drawn.kind, net)
@@ -88,7 +88,7 @@ def test_gap_is_found(ring_cell):
 
 def test_side_without_contacts_is_found(ring_cell):
     drawn, net = ring_cell
-    side = drawn.info["sides"]["left"]
+    side = drawn.ring.sides()["left"]
     cut(drawn.cell, ["Cont"], side)
     assert ring_faults(drawn.cell, drawn.kind, net) == ["no contact on the left side"]
 

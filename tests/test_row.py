@@ -69,4 +69,4 @@ def test_outer_tracks_keep_their_via_rows(layout):
     # two rows of Via1 on every strip of each net, after the outer edges moved in
     assert tracks["S"]["vias"] == 2 * drawn.info["strip_nets"].count("S")
     assert tracks["D"]["vias"] == 2 * drawn.info["strip_nets"].count("D")
-    assert tracks["S"]["bar"].bottom > active.bottom and tracks["D"]["bar"].top < active.top
+    assert drawn.terminal("S").box.bottom > active.bottom and drawn.terminal("D").box.top < active.top

@@ -85,11 +85,12 @@ def pair(layout, kind="nmos", width=2.0, length=0.13, fingers=12, unit=2, dummie
 
     drawn = enclose(layout, row, name, kit=kit)
     canvas = Canvas(layout, drawn.cell, kit)
-    top = drawn.info["ring"]["outer"].top + nm(exit_length)
+    top = drawn.ring.outer.top + nm(exit_length)
     for gate in (gate_a, gate_b):
         exits = []
-        for riser in row.info["risers"][gate]:
-            exits.append(canvas.box("Metal3", riser.left, riser.top, riser.right, top))
+        for riser in row.terminals_of(gate, "Metal3"):
+            box = riser.box
+            exits.append(canvas.box("Metal3", box.left, box.top, box.right, top))
         drawn.replace(gate, [Terminal(gate, "Metal3", box) for box in exits])
         drawn.info.setdefault("exits", {})[gate] = exits
     return drawn

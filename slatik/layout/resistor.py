@@ -80,8 +80,8 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
         ring_drawn = guard_ring(layout, "ptap", inner, net=bulk, name=f"{name}_ring", kit=kit)
         cell.insert(db.CellInstArray(ring_drawn.cell.cell_index(), db.Trans()))
         ring_info = ring_drawn.info
-        reach = ring_info["outer"]
         drawn.ring = ring_drawn.ring
+        reach = drawn.ring.outer
         drawn.pins.extend(ring_drawn.pins)
     else:
         reach = inner
@@ -93,7 +93,7 @@ def resistor_array(layout, width=1.0, length=7.5, units=8, join="series", dummie
             continue
         outward_left = entry["extent"].center().x < extent.center().x
         if ring:
-            sides = ring_info["sides"]
+            sides = drawn.ring.sides()
             edge = sides["left"].right if outward_left else sides["right"].left
             for side in ("bottom", "top"):
                 head = entry[side]

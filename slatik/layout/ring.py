@@ -114,7 +114,7 @@ def enclose(layout, drawn, name, margin=0.5, width=0.5, kit="ihp-sg13g2"):
     top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     canvas = Canvas(layout, top, kit)
-    sides = ring.info["sides"]
+    sides = ring.ring.sides()
     for link in drawn.bulk_links:
         if link.center().x < inner.center().x:
             canvas.box("Metal1", sides["left"].right, link.bottom, link.right, link.top)

@@ -35,7 +35,7 @@ def gap_across_top(layout, drawn):
     """The ring cell and a box one contact wide across its top side, over the middle contact."""
     kit = load()
     ring_cell = layout.cell(f"{drawn.cell.name}_ring")
-    top = drawn.info["ring"]["sides"]["top"]
+    top = drawn.ring.sides()["top"]
     index = layout.layer(*kit.layer("Cont"))
     contacts = sorted((shape.box for shape in ring_cell.shapes(index).each() if shape.box.bottom >= top.bottom),
                       key=lambda box: box.left)

@@ -17,9 +17,9 @@ def build(path, name="nested", inner="ntap"):
         ring = guard_ring(layout, kind, opening, fill_well=False, name=f"{name}_{kind}_ring")
         top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
         if kind == "ptap":
-            side = ring.info["sides"]["top"]
+            side = ring.ring.sides()["top"]
             middle = side.center().x
             cut(ring.cell, ["Activ", "Metal1", "Cont"], db.Box(middle - 200, side.bottom, middle + 200, side.top))
-        opening = ring.info["outer"].enlarged(nm(1.5), nm(1.5))
+        opening = ring.ring.outer.enlarged(nm(1.5), nm(1.5))
     write(layout, path)
     return name

@@ -9,7 +9,7 @@ def build(path, name="side_without_contacts", keep=0):
     layout = new_layout()
     row = small_device(layout, "nmos", f"{name}_row")
     drawn = enclose(layout, row, name)
-    side = drawn.info["ring"]["sides"]["left"]
+    side = drawn.ring.sides()["left"]
     shapes = layout.cell(f"{name}_ring").shapes(layout.layer(*load().layer("Cont")))
     column = sorted((shape for shape in shapes.each() if shape.box.inside(side)), key=lambda shape: shape.box.bottom)
     assert len(column) > keep

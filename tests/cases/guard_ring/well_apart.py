@@ -6,6 +6,7 @@ import klayout.db as db
 from slatik.layout.geometry import Canvas, nm
 from slatik.layout.kit import load
 from slatik.layout.ring import guard_ring
+from slatik.layout.rules import rules_of
 from tests.cases.guard_ring.common import new_layout, small_device, write
 
 
@@ -18,7 +19,8 @@ def build(path, name="well_apart", gap=0.005):
     top = layout.create_cell(name)
     for part in (row, ring):
         top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
-    plate = ring.info["inner"].enlarged(-nm(kit.rule("NW_e")) - nm(gap), -nm(kit.rule("NW_e")) - nm(gap))
+    shrink = rules_of(kit).nwell_active_enclosure + nm(gap)
+    plate = ring.ring.inner.enlarged(-shrink, -shrink)
     Canvas(layout, top, kit).box("NWell", plate.left, plate.bottom, plate.right, plate.top)
     write(layout, path)
     return name
