@@ -1,7 +1,22 @@
 Layout primitives
 =================
 
-Each primitive is a function that takes a ``klayout.db.Layout`` (database unit 1 nm, technology ``sg13g2``) and its parameters in um, creates one cell and returns a ``Drawn`` record. Its ``terminals`` map each net to a box and a kit layer, so that the caller can route to it. Sizes are handed to the kit's PCells as strings in the kit's form (``'2u'``). Rule values come from the kit's ``sg13g2_tech.json`` and layer numbers from ``sg13g2.lyp``, both read when the kit is loaded.
+Each primitive is a function that takes a ``klayout.db.Layout`` (database unit 1 nm, technology ``sg13g2``) and its parameters in um, creates one cell and returns a ``Drawn`` record. Sizes are handed to the kit's PCells as strings in the kit's form (``'2u'``). Layer numbers come from the kit's ``sg13g2.lyp``. Rule values come from its ``sg13g2_tech.json`` and are read once per kit into one ``KitRules`` record (``rules_of(kit)`` in ``slatik/layout/rules.py``), whose fields hold lengths in nm and each name the kit's key that they are read from. Every primitive draws to that record.
+
+``Drawn`` gives the caller what it routes to:
+
+=================================== ======================================================================
+Field                               Contents
+=================================== ======================================================================
+``pins``                            every ``Terminal`` (net, kit layer, box in database units) of the cell
+``terminal(net, layer=None)``       the net's main terminal, the one named in the tables below
+``terminals_of(net, layer=None)``   all terminals of the net, such as both gate risers of a device
+``terminals``                       net to main terminal, for reading only
+``ring``                            the guard ring as a ``Ring`` (kind, net, inner and outer edges) or None
+``outline``                         the bounding box of the cell, which holds the ring
+=================================== ======================================================================
+
+A net without a terminal, or without one on the layer asked for, raises ``KeyError`` naming the cell. ``Terminal.transformed(trans)`` and ``Ring.transformed(trans)`` give the same terminal or ring in the cell that holds an instance placed with ``trans``. ``replace(net, terminals)`` sets a net's terminals and keeps the others, as the pair does for its gate exits. A row or a resistor array drawn without dummies and without a ring has no terminal on its bulk net, which the block around it must tie. ``info`` keeps the inner geometry that the tests of each primitive read.
 
 A width or length below the kit's minimum, a size off the kit's 5 nm grid, a finger count below one, a unit count that the pattern cannot hold and any kit other than ``ihp-sg13g2`` raise ``ParameterError`` or ``KitError`` with the reason.
 
@@ -150,7 +165,7 @@ rppd_ladder 8 rppd units of 1 x 7.5 um in series, ptap     T0 ... T8 VSS        
 mim_cap     8.8 pF in 2 cmim units of 54.16 x 54.16 um     TOP BOTTOM           110.72 x 59.36
 =========== ============================================== ==================== ==================
 
-The sizes are those that ``layout/catalogue.py`` prints. ``make pictures`` renders each cell from its GDS into ``doc/img/CELL.png`` with ``layout/render.py``, showing the diffusion, poly, implant, well, contact, via and metal layers and the pin labels.
+The sizes are those that ``layout/catalogue.py`` prints. ``tests/test_catalogue_shapes.py`` draws every catalogue cell and compares it layer by layer, by an XOR of the merged shapes, with the text files in ``tests/cases/catalogue_shapes/``, which ``python tests/cases/catalogue_shapes.py`` writes and whose first line names the commit that drew them. A change that moves a shape on purpose writes them anew. ``make pictures`` renders each cell from its GDS into ``doc/img/CELL.png`` with ``layout/render.py``, showing the diffusion, poly, implant, well, contact, via and metal layers and the pin labels.
 
 .. image:: img/nmos_device.png
    :width: 45%
