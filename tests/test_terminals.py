@@ -15,7 +15,8 @@ from tests.nets import flat_regions
 
 CATALOGUE = load_module(ROOT / "layout" / "catalogue.py")
 OPENING = db.Box(0, 0, 4000, 3000)
-BARE = "without dummies and without a ring the bulk has no metal of the cell to reach it; the block must tie it"
+BARE = ("listed miss: without dummies and without a ring the bulk net has no metal in the cell, so no pin; "
+        "the block around it must tie the substrate or well")
 
 # name: builder, the nets of its ports, the MOS kind of an enclosed row
 FLAVOURS = {
