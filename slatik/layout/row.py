@@ -129,14 +129,19 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
     near_top = active.top + rules.poly_endcap
     near_bottom = active.bottom - rules.poly_endcap - head
 
-    def head_box(finger, side, level):
+    # a gate length of an odd number of grid steps puts a finger's centre between grid points
+    def centre_of(finger):
         centre = polys[finger].center().x
+        return centre - centre % rules.grid
+
+    def head_box(finger, side, level):
+        centre = centre_of(finger)
         bottom = near_top + level * step if side == "top" else near_bottom - level * step
         return db.Box(centre - head // 2, bottom, centre + head // 2, bottom + head)
 
     active_fingers = [index for index, key in enumerate(fingers) if key != DUMMY]
-    span_left = polys[active_fingers[0]].center().x - head // 2
-    span_right = polys[active_fingers[-1]].center().x + head // 2
+    span_left = centre_of(active_fingers[0]) - head // 2
+    span_right = centre_of(active_fingers[-1]) + head // 2
 
     head_boxes = {}
     for index, key in enumerate(fingers):
@@ -179,7 +184,7 @@ def _draw_gates(canvas, rules, fingers, members, bulk, polys, active, levels):
         for run in riser_runs(fingers, members, net):
             # risers of neighbouring runs keep the wide-metal space, as they run in parallel
             left = snap_up(polys[run[0]].center().x - pitch // 2 + rules.metal_wide_space // 2, rules.grid)
-            right = polys[run[-1]].center().x + pitch // 2 - rules.metal_wide_space // 2
+            right = centre_of(run[-1]) + pitch // 2 - rules.metal_wide_space // 2
             right -= right % rules.grid
             left, right = _at_least(left, right, spine, rules.grid)
             count = via_count(right - left - 2 * rules.metal_endcap, rules.via, rules.via_space)
@@ -306,7 +311,8 @@ def _draw_straps(canvas, rules, strips, nets, bulk, active, strap_order, gate_ne
         x = strip.center().x
         canvas.box("Metal1", x - strip_width // 2, active.bottom, x + strip_width // 2, active.top)
 
-    signal = [index for index, net in enumerate(nets) if net != bulk]
+    # a source on the bulk net is strapped like any other; bulk strips of dummies alone are not
+    signal = [index for index, net in enumerate(nets) if net in strap_nets]
     left = strips[signal[0]].center().x - rules.via // 2 - rules.metal_endcap
     right = strips[signal[-1]].center().x + rules.via // 2 + rules.metal_endcap
     left -= left % rules.grid
