@@ -125,8 +125,8 @@ def test_ring_of_enclosed_row(layout, name):
     assert drawn.ring.net == drawn.info["bulk"] and drawn.ring.net in ports
     assert drawn.ring.outer.inside(drawn.outline)
     assert drawn.info["active"].inside(drawn.ring.inner)
-    sides = db.Region(list(drawn.ring.sides().values()))
-    assert all((db.Region(pin.box) - sides).is_empty() for pin in drawn.terminals_of(drawn.ring.net))
+    sides = sorted(drawn.ring.sides().values(), key=str)
+    assert sorted((pin.box for pin in drawn.terminals_of(drawn.ring.net, "Metal1")), key=str) == sides
 
 
 @pytest.mark.parametrize("name", ["device-nmos", "pair-nmos-bare", "mirror-nmos-bare", "resistor-parallel-bare",
