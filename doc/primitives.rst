@@ -16,7 +16,7 @@ Field                               Contents
 ``outline``                         the bounding box of the cell, which holds the ring
 =================================== ======================================================================
 
-A net without a terminal, or without one on the layer asked for, raises ``KeyError`` naming the cell. ``Terminal.transformed(trans)`` and ``Ring.transformed(trans)`` give the same terminal or ring in the cell that holds an instance placed with ``trans``. ``replace(net, terminals)`` sets a net's terminals and keeps the others, as the pair does for its gate exits. A row or a resistor array drawn without dummies and without a ring has no terminal on its bulk net, which the block around it must tie. ``info`` keeps the inner geometry that the tests of each primitive read.
+A net without a terminal, or without one on the layer asked for, raises ``KeyError`` naming the cell. ``Terminal.transformed(trans)`` and ``Ring.transformed(trans)`` give the same terminal or ring in the cell that holds an instance placed with ``trans``. ``replace(net, terminals)`` sets a net's terminals and keeps the others, as the pair does for its gate exits. A row or a resistor array drawn without dummies and without a ring has no terminal on its bulk net, unless a source or a resistor end lies on that net, and the block around it must tie the substrate or well. ``info`` keeps the inner geometry that the tests of each primitive read.
 
 A width or length below the kit's minimum, a size off the kit's 5 nm grid, a finger count below one, a unit count that the pattern cannot hold and any kit other than ``ihp-sg13g2`` raise ``ParameterError`` or ``KitError`` with the reason.
 
