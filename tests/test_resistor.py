@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from slatik.layout.kit import KitError, ParameterError, load
-from slatik.layout.resistor import _Rules, resistor_array
+from slatik.layout.resistor import resistor_array
+from slatik.layout.rules import rules_of
 from tests.kits import SwappedKit
 from tests.nets import trace
 
@@ -112,7 +113,7 @@ def test_ladder_taps_are_distinct(layout, units):
 
 def test_tap_terminals_leave_the_ring(layout):
     drawn = build(layout, units=8)
-    outer = drawn.info["ring"]["outer"]
+    outer = drawn.ring.outer
     for net, terminal in drawn.terminals.items():
         if net == "VSS":
             continue
@@ -180,14 +181,14 @@ def test_catalogue_ladder(catalogue, layout):
     ({"Sal_b": 0.1, "pSD_b": 0.1, "Gat_b": 1.0}, 1000),
 ])
 def test_unit_space_is_the_greatest_need(changes, space):
-    assert _Rules.of(SwappedKit(**changes)).unit_space == space
+    assert rules_of(SwappedKit(**changes)).rppd_unit_space == space
 
 
 def test_catalogue_ladder_substrate_tied_by_ring(catalogue, layout):
     # signoff's LVS matches an rppd by its two ends, so the ring is the substrate tie
     drawn, _ = catalogue.CELLS["rppd_ladder"](layout)
-    ring = drawn.info["ring"]
-    assert ring is not None and ring["net"] == "VSS"
+    ring = drawn.ring
+    assert ring is not None and (ring.kind, ring.net) == ("ptap", "VSS")
     for entry in drawn.info["placed"]:
-        assert entry["extent"].inside(ring["inner"])
-    assert drawn.terminal("VSS").box.inside(ring["outer"])
+        assert entry["extent"].inside(ring.inner)
+    assert drawn.terminal("VSS").box.inside(ring.outer)

@@ -3,6 +3,7 @@ import klayout.db as db
 import pytest
 
 from slatik.layout.kit import load
+from slatik.layout.rules import rules_of
 from tests.nets import flat_regions
 
 
@@ -41,7 +42,7 @@ def ring_faults(cell, kind, net):
         if not regions["NWell"].interacting(active).is_empty():
             faults.append("a ptap ring lies in NWell")
     else:
-        enclosure = int(round(kit.rule("NW_e") * 1000))
+        enclosure = rules_of(kit).nwell_active_enclosure
         if not (active.sized(enclosure) - regions["NWell"]).is_empty():
             faults.append("NWell does not enclose the ring")
         if not regions["pSD"].interacting(active).is_empty():
@@ -79,7 +80,7 @@ def cut(cell, layers, box):
 
 def test_gap_is_found(ring_cell):
     drawn, net = ring_cell
-    inner = drawn.info["inner"]
+    inner = drawn.ring.inner
     gap = db.Box(inner.center().x - 200, inner.top - 10, inner.center().x + 200, inner.top + 2000)
     cut(drawn.cell, ["Activ", "Metal1", "Cont"], gap)
     assert "Activ is not one closed ring" in ring_faults(drawn.cell, drawn.kind, net)
@@ -87,7 +88,7 @@ def test_gap_is_found(ring_cell):
 
 def test_side_without_contacts_is_found(ring_cell):
     drawn, net = ring_cell
-    side = drawn.info["sides"]["left"]
+    side = drawn.ring.sides()["left"]
     cut(drawn.cell, ["Cont"], side)
     assert ring_faults(drawn.cell, drawn.kind, net) == ["no contact on the left side"]
 
