@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .geometry import Canvas, nm, snap_down, snap_up
+from .geometry import Canvas, snap_down, snap_up
 from .kit import KitError, ParameterError, load
+from .rules import rules_of
 
 LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIA_BETWEEN = {
@@ -40,29 +41,28 @@ class MetalRule:
 
 def via_rules(kit):
     """Cut size, spaces and the metal enclosure below and above, in nm, for each via layer."""
+    rules = rules_of(kit)
     # Via2 to Via4 share the kit's Vn rules; the endcap is taken on every side, so any
     # wire direction holds the enclosure
-    small = ViaRule(nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b")), nm(kit.rule("Vn_b1")),
-                    nm(kit.rule("Vn_c1")), nm(kit.rule("Vn_c1")))
+    small = ViaRule(rules.via2, rules.via2_space, rules.via2_wide_space, rules.via2_endcap, rules.via2_endcap)
     return {
-        "Via1": ViaRule(nm(kit.rule("V1_a")), nm(kit.rule("V1_b")), nm(kit.rule("V1_b1")),
-                        nm(kit.rule("V1_c1")), nm(kit.rule("Mn_c1"))),
+        "Via1": ViaRule(rules.via, rules.via_space, rules.via_wide_space, rules.via_m1_endcap, rules.metal_endcap),
         "Via2": small, "Via3": small, "Via4": small,
-        "TopVia1": ViaRule(nm(kit.rule("TV1_a")), nm(kit.rule("TV1_b")), nm(kit.rule("TV1_b")),
-                           nm(kit.rule("TV1_c")), nm(kit.rule("TV1_d"))),
-        "TopVia2": ViaRule(nm(kit.rule("TV2_a")), nm(kit.rule("TV2_b")), nm(kit.rule("TV2_b")),
-                           nm(kit.rule("TV2_c")), nm(kit.rule("TV2_d"))),
+        "TopVia1": ViaRule(rules.top_via, rules.top_via_space, rules.top_via_space, rules.top_via_m5_enclosure,
+                           rules.top_via_enclosure),
+        "TopVia2": ViaRule(rules.top_via2, rules.top_via2_space, rules.top_via2_space, rules.top_via2_enclosure,
+                           rules.top_via2_top_enclosure),
     }
 
 
 def metal_rules(kit):
-    wide = nm(kit.rule("Mn_e"))
-    rules = {"Metal1": MetalRule(nm(kit.rule("M1_a")), nm(kit.rule("M1_e")))}
+    rules = rules_of(kit)
+    found = {"Metal1": MetalRule(rules.m1_width, rules.m1_wide_space)}
     for level in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        rules[level] = MetalRule(nm(kit.rule("Mn_a")), wide)
-    rules["TopMetal1"] = MetalRule(nm(kit.rule("TM1_a")), nm(kit.rule("TM1_b")))
-    rules["TopMetal2"] = MetalRule(nm(kit.rule("TM2_a")), nm(kit.rule("TM2_b")))
-    return rules
+        found[level] = MetalRule(rules.metal_width, rules.metal_wide_space)
+    found["TopMetal1"] = MetalRule(rules.top_metal_width, rules.top_metal_space)
+    found["TopMetal2"] = MetalRule(rules.top_metal2_width, rules.top_metal2_space)
+    return found
 
 
 def via_count(span, rule, wide=False):
@@ -172,10 +172,11 @@ class Block:
         self.grid = self.canvas.grid
         self.vias = via_rules(self.kit)
         self.metals = metal_rules(self.kit)
+        self.rules = rules_of(self.kit)
         # least metal areas in nm2
-        self.area = {"Metal1": round(self.kit.rule("M1_d") * 1e6)}
+        self.area = {"Metal1": self.rules.m1_area}
         for level in ("Metal2", "Metal3", "Metal4", "Metal5"):
-            self.area[level] = round(self.kit.rule("Mn_d") * 1e6)
+            self.area[level] = self.rules.metal_area
         self.placed = []
         self.drawn = {}
 
@@ -229,7 +230,7 @@ class Block:
                 raise RouteError(f"{net} on {layer} at {box.to_dtype(0.001)} leaves a notch to its own metal")
         # plates of MIMs and other wide metal keep the wide-metal space, which the kit's deck applies from
         # 5 um of width
-        wide_space = nm(self.kit.rule("Mn_f")) if layer in ("Metal2", "Metal3", "Metal4", "Metal5") else space
+        wide_space = self.rules.metal_plate_space if layer in ("Metal2", "Metal3", "Metal4", "Metal5") else space
         wide_probe = db.Region(box).sized(max(space, wide_space) - 1)
         for placed in self.placed:
             if not placed.outline.overlaps(wide_probe.bbox()) and not placed.outline.touches(wide_probe.bbox()):

@@ -41,12 +41,16 @@ class KitRules:
     via_space: int = _rule("V1_b")
     via_m1_enclosure: int = _rule("V1_c")
     via_m1_endcap: int = _rule("V1_c1")
+    via_wide_space: int = _rule("V1_b1")
+    m1_wide_space: int = _rule("M1_e")
+    m1_area: int = _rule("M1_d", "nm2")
 
     # Via2
     via2: int = _rule("Vn_a")
     via2_space: int = _rule("Vn_b")
     via2_wide_space: int = _rule("Vn_b1")
     via2_wide_count: int = _rule("Vn_b1_nr", "count")
+    via2_endcap: int = _rule("Vn_c1")
 
     # Metal2 to Metal5
     metal_width: int = _rule("Mn_a")
@@ -56,9 +60,23 @@ class KitRules:
     metal_area: int = _rule("Mn_d", "nm2")
     metal_wide_space: int = _rule("Mn_e")
     metal_wide_width: int = _rule("Mn_e_w")
+    metal_plate_space: int = _rule("Mn_f")
 
     # TopMetal1
     top_metal_width: int = _rule("TM1_a")
+    top_metal_space: int = _rule("TM1_b")
+    top_via: int = _rule("TV1_a")
+    top_via_space: int = _rule("TV1_b")
+    top_via_m5_enclosure: int = _rule("TV1_c")
+    top_via_enclosure: int = _rule("TV1_d")
+
+    # TopMetal2 and TopVia2
+    top_metal2_width: int = _rule("TM2_a")
+    top_metal2_space: int = _rule("TM2_b")
+    top_via2: int = _rule("TV2_a")
+    top_via2_space: int = _rule("TV2_b")
+    top_via2_enclosure: int = _rule("TV2_c")
+    top_via2_top_enclosure: int = _rule("TV2_d")
 
     # implants and well
     psd_space: int = _rule("pSD_b")
