@@ -145,6 +145,17 @@ The kit's cmim PCell makes its TopMetal1 plate only as wide as its columns of To
 
 A side below the kit's ``cmim_minLW`` (1.14 um) or above ``cmim_maxLW``, a side off the grid, a unit area below 1.3 um2 (MIM.f) or above the largest single MIM, a plate narrower than ``TM1_a``, a capacitance that is not positive, fewer units than the capacitance needs, a capacitance given together with a size, an ``exit_length`` below ``TM1_a`` and one net on both plates are refused.
 
+Block assembly
+--------------
+
+``Block(layout, name)`` in ``slatik/layout/block.py`` builds a cell from placed primitives and the wires between their terminals. ``place(drawn, x, y, rotation, mirror)`` inserts a primitive with the lower left corner of its outline at (x, y) nm, turned by ``rotation`` quarter turns (0 to 3), and returns a ``Placed`` record whose ``pins``, ``ring`` and ``outline`` are moved with it.
+
+Every shape that the block draws carries its net and is checked before it is drawn. It must keep the layer's space (0.24 um on Metal2 to Metal5, ``Mn_e``; 1.64 um on TopMetal1) from every other net, and 0.6 um (``Mn_f``) from metal of a placed cell that is 5 um wide or more, such as a MIM plate. A shape of a placed cell may be met only where it holds a terminal of the same net on that layer. A shape closer to its own net than the space, without joining it, is refused as a notch, and a via cut may not overlap another in part. A refused shape raises ``RouteError`` naming the net and what it came near.
+
+``via_array`` fills a box with as many cuts as its size holds after the enclosure on both sides, at the via's space, or at the wide space (0.29 um, ``Vn_b1``) where both counts exceed three. ``stack`` joins two metals over a box with one array at each level and a pad on every metal between them, at least the metal's width and least area. ``landing`` puts a stack on a terminal and ``drop`` carries it on to a trunk: both move along the terminal until every shape clears the other nets. ``connect`` joins two terminals of one net by an L on one metal, and a refused route leaves nothing drawn. A ``Route`` lists its wires and via arrays, and ``Route.resistance`` adds them up from the kit's sheet and via resistances (``read_interconnect``, from the interconnect file ``sg13g2_typ.itf``). ``rail`` draws a supply rail and ``label`` a pin and its text on metal in the block's cell.
+
+``tests/test_block.py`` holds a route's resistance to a hand count of squares and cuts, the via counts one grid step either side of each limit, the refused routes and the clearance to a device's gate risers, and runs the kit's DRC on a small block (marked slow).
+
 Catalogue
 ---------
 
