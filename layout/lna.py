@@ -20,8 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # signal path left to right: rows of instance groups, x order within a row
-NMOS_ROW = ["xm1", "xr1", "xm2", "xm10", "xmf10", "xm11", "xm4", "xmf4", "xm5", "xms12", "xm3", "xrf",
+NMOS_ROW = ["xm1", "xr1", "xm2", "xmf10", "xm10", "xm11", "xm4", "xm5", "xmf4", "xm3", "xms12", "xrf",
             "xm7", "xm8"]
+# neighbours on one bulk whose guard rings abut into one wall
+SHARED_RING = {("xm1", "xr1"), ("xm10", "xm11"), ("xm4", "xm5"), ("xm7", "xm8")}
 PMOS_ROW = ["xmf10p", "xm12", "xmf4p", "xms11", "xm6"]
 RESISTOR_ROW = ["xr12", "xri1", "xri2", "xri12", "xr10", "xr4", "xric", "xr3", "xrzs", "xrzb", "xr7", "xri8"]
 MIM_ROW = ["xcd1", "xcd2", "xcd12", "xc10", "xc4", "xcdc", "xcc", "xc3", "xczs", "xc7", "xcd8"]
@@ -168,7 +170,9 @@ def build(schematic):
     right = left
     for names in rows.values():
         x = left
-        for name in names:
+        for index, name in enumerate(names):
+            if index and (names[index - 1], name) in SHARED_RING:
+                x = xs[names[index - 1]] + block.step(groups[names[index - 1]].drawn, groups[name].drawn)
             xs[name] = x
             x += outline(name).width() + GAP
         right = max(right, x)

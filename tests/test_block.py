@@ -484,3 +484,37 @@ def test_small_block_passes_kit_drc(layout, tmp_path):
     gds = tmp_path / "pair_block.gds"
     layout.write(str(gds))
     assert kit_drc(gds, "pair_block", tmp_path) == []
+
+
+# neighbours in a row
+
+def pmos(layout, name, fingers=4):
+    row = device(layout, "pmos", 2.0, 0.13, fingers, dummies=False, name=f"{name}_row",
+                 nets=("G", "VDD", "D", "VDD"))
+    return enclose(layout, row, name)
+
+
+def test_rings_on_one_bulk_abut(layout):
+    block = Block(layout, "top")
+    first = block.place(nmos(layout, "a"), 0, 0)
+    second = block.beside(first, nmos(layout, "b", fingers=6))
+    assert second.ring.outer.left == first.ring.outer.right
+    assert second.outline.bottom == first.outline.bottom
+
+
+def test_rings_of_two_kinds_keep_the_well_space(layout):
+    block = Block(layout, "top")
+    first = block.place(nmos(layout, "a"), 0, 0)
+    second = block.beside(first, pmos(layout, "b"))
+    assert second.outline.left - first.outline.right == 620
+    third = block.beside(second, nmos(layout, "c"))
+    assert third.outline.left - second.outline.right == 620
+
+
+def test_rings_of_one_kind_on_two_nets_do_not_abut(layout):
+    block = Block(layout, "top")
+    first = block.place(nmos(layout, "a"), 0, 0)
+    other = enclose(layout, device(layout, "nmos", 2.0, 0.13, 4, dummies=False, name="c_row",
+                                   nets=("G", "S", "D", "SUB")), "c")
+    second = block.beside(first, other)
+    assert second.outline.left - first.outline.right == 620

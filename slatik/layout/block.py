@@ -198,6 +198,24 @@ class Block:
         self.placed.append(placed)
         return placed
 
+    def step(self, left, right, rotation=0):
+        """The distance from the left edge of one primitive's outline to the next one's, placed to its
+        right and turned alike: rings of one kind and net abut, so that they form one wall of contacts,
+        and other neighbours keep the kit's space between wells and implants."""
+        turn = db.Trans(rotation, False, 0, 0)
+        first, second = left.outline.transformed(turn), right.outline.transformed(turn)
+        if left.ring and right.ring and (left.ring.kind, left.ring.net) == (right.ring.kind, right.ring.net):
+            outer = left.ring.transformed(turn).outer
+            inner = right.ring.transformed(turn).outer
+            return (outer.right - first.left) - (inner.left - second.left)
+        space = max(self.rules.nwell_space_active, self.rules.nwell_space_psd)
+        return first.width() + space
+
+    def beside(self, previous, drawn, rotation=0, name=None):
+        """A primitive placed to the right of a placed one, bottoms aligned, at step()."""
+        x = previous.outline.left + self.step(previous.drawn, drawn, rotation)
+        return self.place(drawn, x, previous.outline.bottom, rotation, name=name)
+
     # drawing with a clearance check
 
     def _space(self, layer):

@@ -2,6 +2,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -42,7 +43,15 @@ class Kit:
         for folder in (pycells, pycells / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
                 sys.path.append(str(folder))
-        import sg13g2_pycell_lib  # noqa: F401
+        # the library writes and deletes a preprocessed module under one fixed name in the temporary
+        # folder, so two processes that import it at once can delete each other's; each gets its own
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="slatik-pycells-") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401
+            finally:
+                tempfile.tempdir = saved
 
     def rule(self, key):
         """A rule value in um, or a kit string such as '0.13u' converted to um."""

@@ -82,6 +82,8 @@ class KitRules:
     psd_space: int = _rule("pSD_b")
     psd_active_enclosure: int = _rule("pSD_c1")
     nwell_active_enclosure: int = _rule("NW_e")
+    nwell_space_active: int = _rule("NW_c1")
+    nwell_space_psd: int = _rule("NW_d1")
 
     # rppd
     salblock_space: int = _rule("Sal_b")
