@@ -2,7 +2,7 @@
 
 slatik is a Python library of layout primitives for the low-voltage CMOS devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos), drawn with klayout.db around the kit's SG13_dev PCells, and the analog blocks built from them. The first block is an inductorless tunable LNA for 1.80 to 1.88 GHz and 2.40 to 2.48 GHz; the next release adds a 3-bit flash ADC for the receiver's RSSI detector.
 
-This release holds the primitive library and its catalogue, and the LNA's schematic with its benches. The LNA has no layout yet, so its sign-off holds the schematic to the specification (doc/lna.rst).
+This release holds the primitive library and its catalogue, the block assembly that places primitives and routes between them, and the LNA's schematic with its benches. The LNA's schematic is split into its signal path, lna_core, and its bias, lna_bias. lna_core is laid out (layout/lna.py) and passes DRC, LVS and RC extraction in its sign-off; lna_bias and the top cell are not drawn yet, so the LNA's rows are still held on the schematic (doc/lna.rst).
 
 | Primitive | Function | Contents |
 |---|---|---|
@@ -13,7 +13,7 @@ This release holds the primitive library and its catalogue, and the LNA's schema
 | resistor array | `slatik.layout.resistor.resistor_array` | rppd units of one size in a row with dummy units at both ends, joined in series, in parallel or as a ladder with every tap brought out, inside a ptap ring |
 | capacitor | `slatik.layout.capacitor.capacitor` | a MIM capacitor from the kit's cmim PCell, in equal units where one would exceed the kit's largest, its plates brought out on TopMetal1 and Metal5 |
 
-Every primitive takes a `klayout.db.Layout` and its parameters in um, creates one cell and returns it with named terminals (a box and a layer for each net). Rule values are read at run time from the kit's `sg13g2_tech.json` and layer numbers from its `sg13g2.lyp`. The primitives, their parameters and the catalogue are described in doc/primitives.rst.
+Every primitive takes a `klayout.db.Layout` and its parameters in um, creates one cell and returns it with typed terminals (net, layer and box), its guard ring and its outline. `slatik.layout.block.Block` places primitive cells at the kit's spacings, with guard rings on one bulk abutting, and draws routes, via arrays, rails and pin labels that it checks for clearance against every other net. Rule values are read at run time from the kit's `sg13g2_tech.json` and layer numbers from its `sg13g2.lyp`. The primitives, their parameters and the catalogue are described in doc/primitives.rst.
 
 ## Set-up on a fresh machine
 
@@ -33,7 +33,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 
 | Path | Contents |
 |---|---|
-| slatik/layout/ | primitives and the finger-row builder they share |
+| slatik/layout/ | primitives, the finger-row builder they share, the kit's rules in one record and the block assembly |
 | slatik/netlist.py | reader for the subcircuits in cells/ |
 | slatik/ngspice.py | ngspice in batch mode on one deck in its run folder, used by the sizing tools and the loop-margin check |
 | slatik/feed.py | DC resistance of a gate feed in an extracted netlist, used by the RF tests |
@@ -43,8 +43,9 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make
 | slatik/check/ | the guard-ring check of the layout (`make rings`), the LNA's loop-margin check (`make loop-margin`) and its saturation-margin check (`make saturation-margin`), which holds Vds - Vdsat of every signal-path device to 50 mV at the five corners and both BAND settings on the schematic |
 | cells/ | schematics, one subcircuit a cell, and the source of the device sizes; cells/lna.spice is the LNA, whose signal-path sizes were written by the corner optimiser (doc/sizing.rst) |
 | layout/catalogue.py | builds each catalogue cell from its schematic into build/gds/ |
+| layout/lna.py | draws lna_core from the sizes in cells/lna.spice into build/gds/lna_core.gds (`make layout`) |
 | layout/render.py | renders the catalogue cells into the pictures of doc/img/ (`make pictures`) |
 | benches/ | ngspice decks of the RF benches, of the passive cells' values and of the LNA (lna_sp, lna_noise, lna_supply, lna_enable, lna_kick, lna_p1db) |
 | signoff/ | sign-off configuration, the copied limits files and the pending list |
-| tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere |
+| tests/ | pytest suites; tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults of signoff/lna.toml |
 | doc/ | the primitive manual, the LNA description, the noise model and the design review |
