@@ -38,8 +38,13 @@ def read_subcircuit(path, name):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
+    return read_text(path.read_text(), name, path)
+
+
+def read_text(text, name, source="netlist"):
+    """One .subckt of a SPICE text; source names it in errors."""
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -54,7 +59,7 @@ def read_subcircuit(path, name):
         head = words[0].lower()
         if head == ".subckt":
             if len(words) < 2:
-                raise NetlistError(f"{path}: a .subckt line without a name")
+                raise NetlistError(f"{source}: a .subckt line without a name")
             if words[1].lower() == name.lower():
                 found = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
         elif head == ".ends":
@@ -62,12 +67,12 @@ def read_subcircuit(path, name):
                 return found
         elif found is not None:
             if head.startswith("x"):
-                found.instances.append(_instance(path, words))
+                found.instances.append(_instance(source, words))
             else:
-                raise NetlistError(f"{path}: cannot read line {line!r} in {name}")
+                raise NetlistError(f"{source}: cannot read line {line!r} in {name}")
     if found is None:
-        raise NetlistError(f"{path} has no subcircuit {name}")
-    raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+        raise NetlistError(f"{source} has no subcircuit {name}")
+    raise NetlistError(f"{source}: subcircuit {name} has no .ends")
 
 
 def _instance(path, words):
@@ -142,8 +147,75 @@ def resistor_units(subcircuit, name):
         join = "series"
         span = (ends[0][0], ends[-1][1])
         inner = [end[1] for end in ends[:-1]]
-        if len(set(inner)) != len(inner) or set(inner) & set(span):
+        if len(set(inner)) != len(inner) or set(inner) & set(span) or span[0] == span[1]:
             raise NetlistError(f"the series units of {name} do not form one chain")
     else:
         raise NetlistError(f"the units of {name} are neither all in parallel nor one series chain")
     return Units(name, len(instances), width, length, join, span, bulks.pop(), instances)
+
+
+# paths below a top subcircuit, as ngspice names them under the bench's instance of it
+
+def subcircuit_at(path, top, where=""):
+    """The subcircuit that an instance path below top leads into: lna_core for xcore below lna, top for ''."""
+    subcircuit = read_subcircuit(path, top)
+    walked = top
+    for name in where.split(".") if where else []:
+        try:
+            model = subcircuit.instance(name).model
+            subcircuit = read_subcircuit(path, model)
+        except NetlistError as error:
+            raise NetlistError(f"{path}: no path {where} below {top}, at {walked}: {error}") from None
+        walked = f"{walked}.{name}"
+    return subcircuit
+
+
+def instance_at(path, top, dotted):
+    """The instance at a dotted path below top, such as xcore.xm1 below lna."""
+    where, _, name = dotted.rpartition(".")
+    holder = subcircuit_at(path, top, where)
+    try:
+        return holder.instance(name)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: no instance {dotted} below {top}: {error}") from None
+
+
+def units_at(path, top, dotted):
+    """The resistor units at a dotted path below top, and the path of each unit."""
+    where, _, name = dotted.rpartition(".")
+    try:
+        units = resistor_units(subcircuit_at(path, top, where), name)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: no resistor {dotted} below {top}: {error}") from None
+    return units, [f"{where}.{unit.name}" if where else unit.name for unit in units.instances]
+
+
+def net_at(path, top, dotted):
+    """ngspice's name below top of the net at a dotted path, in lower case. A port of a subcircuit is named
+    by the net that it joins above, so xcore.z, on a port of lna_core, is lna's z; a port of top itself has
+    no name below top and fails."""
+    where, _, net = dotted.rpartition(".")
+    names = where.split(".") if where else []
+    chain = [read_subcircuit(path, top)]
+    for name in names:
+        try:
+            chain.append(read_subcircuit(path, chain[-1].instance(name).model))
+        except NetlistError as error:
+            raise NetlistError(f"{path}: no net {dotted} below {top}: {error}") from None
+    for depth in range(len(names), -1, -1):
+        holder = chain[depth]
+        ports = [port.lower() for port in holder.ports]
+        inner = {node.lower() for instance in holder.instances for node in instance.nodes}
+        if net.lower() not in ports and net.lower() not in inner:
+            raise NetlistError(f"{path}: no net {dotted} below {top}: subcircuit {holder.name} has no net {net}")
+        if net.lower() not in ports:
+            return ".".join([*names[:depth], net]).lower()
+        if depth == 0:
+            raise NetlistError(f"{path}: net {dotted} is on port {holder.ports[ports.index(net.lower())]} of {top}, "
+                               "which is named outside it")
+        instance = chain[depth - 1].instance(names[depth - 1])
+        position = ports.index(net.lower())
+        if position >= len(instance.nodes):
+            raise NetlistError(f"{path}: {instance.name} joins {len(instance.nodes)} nets to the "
+                               f"{len(ports)} ports of {holder.name}")
+        net = instance.nodes[position]
