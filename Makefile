@@ -83,12 +83,13 @@ review:
 	  grep -E '^(gain_m4|reverse_m2) ' corner_gain_$$1_$$2.out; \
 	done
 
-# operating point of the LNA's signal path at tt, for doc/lna.rst
-lna-op:
+# operating point of the LNA's signal path at tt, for doc/lna.rst; a device or node that the deck does not
+# find is an error line of ngspice, which fails the target
+lna-op: | $(PYTHON)
 	rm -rf build/lna_op && mkdir -p build/lna_op
-	cp benches/lna_op.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/lna_op/
-	cd build/lna_op && PDK=ihp-sg13g2 ngspice -b lna_op.sp > lna_op.out 2>&1 || { cat lna_op.out; exit 1; }
-	grep -E '^[a-z_0-9]+ += ' build/lna_op/lna_op.out
+	cp benches/lna_op.sp build/lna_op/
+	$(PYTHON) -m slatik.ngspice build/lna_op lna_op.sp > build/lna_op/printed.txt
+	grep -E '^[a-z_0-9]+ += ' build/lna_op/printed.txt
 
 # the noise model beside ngspice's noise of each part at tt and ss_hot_low, for doc/noise_model.rst
 noise-table: | $(PYTHON)

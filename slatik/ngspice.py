@@ -32,3 +32,24 @@ def batch(folder, name, timeout):
     if result.returncode != 0 or errors:
         raise NgspiceError(f"ngspice failed on {folder / name}: {'; '.join(errors) or f'exit {result.returncode}'}")
     return result.stdout
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m slatik.ngspice",
+                                     description="ngspice -b on a deck in its folder, failing on any error line")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("deck")
+    parser.add_argument("--timeout", type=float, default=300)
+    args = parser.parse_args(argv)
+    try:
+        print(batch(args.folder, args.deck, args.timeout), end="")
+    except NgspiceError as error:
+        print(f"ngspice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
