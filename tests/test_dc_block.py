@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from slatik.netlist import read_subcircuit
+from slatik.netlist import instance_at
 from tests.figures import ROOT
 from tests.test_noise_model import run_ngspice
 
@@ -12,7 +12,7 @@ DECK = ROOT / "tests" / "cases" / "dc_block.sp"
 
 @pytest.mark.parametrize("block", ["xcin", "xcout"])
 def test_deck_sizes_as_schematic(block):
-    instance = read_subcircuit(ROOT / "cells" / "lna.spice", "lna").instance(block)
+    instance = instance_at(ROOT / "cells" / "lna.spice", "lna", f"xcore.{block}")
     match = re.search(r"^xc \S+ \S+ cap_cmim w=(\S+) l=(\S+)\s*$", DECK.read_text(), re.MULTILINE)
     assert match, "dc_block.sp has no cap_cmim xc with w and l"
     assert instance.model == "cap_cmim"

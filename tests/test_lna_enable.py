@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from slatik.check import loop_margin
-from slatik.netlist import NetlistError, read_subcircuit
+from slatik.netlist import NetlistError, instance_at
 from slatik.sizing.point import corners
 from tests.figures import ROOT, simulate
 
@@ -27,11 +27,11 @@ def mim(instance):
 
 
 def timer(cell, capacitor, sink, vdd=1.2):
-    """The hand calculation of a fast-start timer: its pmos gate capacitor discharged from VDD to VDD / 2 by its NREF sink, in s."""
-    lna = read_subcircuit(cell, "lna")
-    gate = lna.instance(capacitor)
+    """The hand calculation of a fast-start timer: its pmos gate capacitor discharged from VDD to VDD / 2 by its NREF sink, in s;
+    both are paths below lna."""
+    gate = instance_at(cell, "lna", capacitor)
     capacitance = OXIDE * gate.length_um("w") * gate.length_um("l")
-    leg = lna.instance(sink)
+    leg = instance_at(cell, "lna", sink)
     current = NMOS_REFERENCE * leg.length_um("w") / leg.length_um("l")
     return capacitance * (vdd / 2) / current
 
@@ -55,15 +55,14 @@ def test_bias_lines_charge_inside_the_upper_bound():
     """Every decap of a bias line charges from its leg, by 1 V at most, before the fast start's upper bound, and
     the dwell is shorter than the bound, so that the window, not the bound, ends the fast start."""
     cell = ROOT / "cells" / "lna.spice"
-    lna = read_subcircuit(cell, "lna")
-    bound = timer(cell, "xctm", "xmud")
-    assert timer(cell, "xctd", "xmtd") < bound / 2
+    bound = timer(cell, "xbias.xctm", "xbias.xmud")
+    assert timer(cell, "xbias.xctd", "xbias.xmtd") < bound / 2
     legs = {"xcd1": "xmpl1", "xcd2": "xmpl2", "xcd12": "xmnl12", "xcd8": "xmpl8", "xcdc": "xmplz", "xcc": "xmst"}
     for capacitor, leg in legs.items():
-        instance = lna.instance(leg)
+        instance = instance_at(cell, "lna", f"xbias.{leg}")
         reference = NMOS_REFERENCE if leg in ("xmst", "xmnl12") else PMOS_REFERENCE
         current = reference * instance.length_um("w") / instance.length_um("l")
-        assert mim(lna.instance(capacitor)) * 1.0 / current < bound, capacitor
+        assert mim(instance_at(cell, "lna", f"xcore.{capacitor}")) * 1.0 / current < bound, capacitor
 
 
 @pytest.fixture(scope="module")
@@ -132,7 +131,7 @@ def test_upper_bound_ends_a_fast_start_whose_window_never_fires(tmp_path):
     (tmp_path / "stuck.spice").write_text(stuck)
     bound = fast_fall(tmp_path / "stuck.spice", tmp_path / "stuck")
     normal = fast_fall(ROOT / "cells" / "lna.spice", tmp_path / "normal")
-    hand = timer(ROOT / "cells" / "lna.spice", "xctm", "xmud")
+    hand = timer(ROOT / "cells" / "lna.spice", "xbias.xctm", "xbias.xmud")
     print(f"FAST falls at {normal * 1e9:.1f} ns by the window and at {bound * 1e9:.1f} ns by the bound; "
           f"hand {hand * 1e9:.1f} ns")
     assert normal < bound

@@ -338,12 +338,12 @@ def test_lna_breaks_move_only_their_terminals():
     assert lines["xmsb2"][1] == lines["xmlb"][1] == lines["xcc"][1] == lines["xms10"][1] == "VG6"
     assert lines["vloop_z"] == ["vloop_z", "loop_z", "Z", "dc", "0", "ac", "0"]
     assert lines["iloop_servo"] == ["iloop_servo", "0", "VG6", "dc", "0", "ac", "0"]
-    body = text[text.index(".subckt lna"):]
-    assert body.index("iloop_servo") < body.index(".ends lna")
+    body = text[text.index(".subckt lna_core "):]
+    assert body.index("iloop_servo") < body.index(".ends lna_core")
 
 
 @pytest.mark.parametrize("edit, message", [
-    ((".subckt lna ", ".subckt lna_core "), "no subckt lna"),
+    ((".subckt lna_core ", ".subckt lna_signal "), "no subckt lna_core"),
     (("xc3 Z G3", "xc3b Z G3"), "no instance xc3"),
     (("xrzs Z ZS", "xrzs ZS Z"), "pin 1 of instance xrzs is on ZS, not on Z"),
     (("xm6 Z VG6 s6 VDD", "xm6 Z s6 VDD"), "pin 2 of instance xm6 is on s6"),
@@ -353,6 +353,45 @@ def test_lna_break_that_is_not_found_fails(edit, message):
     assert edit[0] in text
     with pytest.raises(LoopError, match=message):
         loop_margin.break_schematic(text.replace(edit[0], edit[1]))
+
+
+def test_lna_breaks_read_their_nodes_through_the_ports():
+    # Z and VG6 are ports of lna_core, so ngspice names them by lna's nets
+    assert loop_margin.nets(ROOT / "cells" / "lna.spice") == {"z": "z", "servo": "vg6"}
+    lines = loop_margin.control([("b1", [])], names={"z": "z", "servo": "vg6"})
+    assert "alter @v.xdut.xcore.vloop_z[acmag] = 1" in lines and "let v_re = real(v(xdut.z))" in lines
+    assert "let i_re = -real(v.xdut.xcore.vloop_servo#branch)" in lines
+    assert "alter @i.xdut.xcore.iloop_servo[acmag] = 0" in lines and "let v_im = imag(v(xdut.vg6))" in lines
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("xcore RFIN", "xsignal RFIN"), "break z: .*no path xcore below lna, at lna: subcircuit lna has no instance "
+                                     "xcore"),
+    (("ZR VG6 ENH ENB FAST FASTB VDD VSS lna_core", "ZR VG6 ENH ENB FAST FASTB VDD VSS lna_bias"),
+     "break z: xcore is lna_bias, not lna_core"),
+    (("xrzs Z ZS", "xrzs Z1 ZS"), None),
+], ids=["path", "subckt", "node"])
+def test_lna_break_whose_path_is_not_found_fails(tmp_path, edit, message):
+    text = (ROOT / "cells" / "lna.spice").read_text()
+    assert text.count(edit[0]) == 1
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text(text.replace(edit[0], edit[1]))
+    if message is None:
+        # the node is still on its port, but the terminal moved off it
+        with pytest.raises(LoopError, match="pin 1 of instance xrzs is on Z1, not on Z"):
+            loop_margin.run_corner(corners()["tt"], tmp_path / "run", schematic)
+        return
+    with pytest.raises(LoopError, match=message):
+        loop_margin.nets(schematic)
+    results, problems = loop_margin.check(["tt"], tmp_path / "runs", schematic)
+    assert results == [] and len(problems) == 1 and problems[0].startswith("tt: break z: ")
+
+
+def test_break_on_a_net_that_is_not_there_fails(tmp_path):
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text((ROOT / "cells" / "lna.spice").read_text())
+    with pytest.raises(LoopError, match="break y: .*subcircuit lna_core has no net Y2"):
+        loop_margin.nets(schematic, (Break("y", "lna_core", "Y2", (("xm2", 1),), "xcore"),))
 
 
 def test_pin_beyond_the_instance_fails():
@@ -471,12 +510,13 @@ def test_lna_fast_hold_moves_only_the_transmission_gates():
     assert sorted(changed) == sorted([*FAST_DEVICES, "xm6"])
     assert after["vhold_fast"] == ["vhold_fast", "hold_fast", "VDD", "dc", "0"]
     assert after["vhold_fastb"] == ["vhold_fastb", "hold_fastb", "VSS", "dc", "0"]
-    body = text[text.index(".subckt lna"):]
-    assert body.index("vhold_fastb") < body.index(".ends lna")
+    body = text[text.index(".subckt lna_core "):]
+    assert body.index("vhold_fastb") < body.index(".ends lna_core")
 
 
 @pytest.mark.parametrize("edit, message", [
     ((".subckt lna ", ".subckt lna_core "), "no subckt lna"),
+    ((".subckt lna_core ", ".subckt lna_signal "), "no subckt lna_core"),
     (("xmf10 VB10 FAST G10", "xmf10 VB10 ENH G10"), "the transmission gates are xmf4, xmf4p, not xmf4, xmf4p, "
                                                      "xmf10, xmf10p"),
     (("xmtf tdr FASTB VDD VDD sg13_lv_pmos", "xmtf tdr FASTB VDD VDD sg13_lv_pmos\nxmtn tdr FAST VDD VSS sg13_lv_nmos"),
@@ -484,7 +524,7 @@ def test_lna_fast_hold_moves_only_the_transmission_gates():
     (("xmf4p VB4 FASTB G4", "xmf4p VB4 ENB G4"), "xmf4 has no pmos gated by FASTB across VB4 and G4"),
     (("xmf10p VB10 FASTB G10", "xmf10p VB10 FASTB G4"), "xmf10 has no pmos gated by FASTB across VB10 and G10"),
     (("xmf4 VB4 FAST G4 VSS sg13_lv_nmos", "xmf4 VB4 FAST G4 VDD sg13_lv_pmos"), "xmf4 is a pmos"),
-], ids=["subckt", "one_gate_left", "one_gate_more", "partner_gate", "partner_nets", "polarity"])
+], ids=["subckt", "core", "one_gate_left", "one_gate_more", "partner_gate", "partner_nets", "polarity"])
 def test_lna_fast_hold_that_is_not_found_fails(edit, message):
     text = (ROOT / "cells" / "lna.spice").read_text()
     assert edit[0] in text
@@ -494,7 +534,7 @@ def test_lna_fast_hold_that_is_not_found_fails(edit, message):
 
 def test_missing_fast_net_fails():
     text = (ROOT / "cells" / "lna.spice").read_text().replace(" FAST G", " ENH G")
-    with pytest.raises(LoopError, match="fast hold on FAST: no mosfet in subckt lna has its gate on FAST"):
+    with pytest.raises(LoopError, match="fast hold on FAST: no mosfet in subckt lna or below it has its gate on FAST"):
         loop_margin.hold_fast(text)
 
 
@@ -589,7 +629,8 @@ def test_least_of_the_fast_mode_in_both_orders(tmp_path, monkeypatch, capsys, or
 def kick_ring(folder, corner, band=1):
     """Frequency and damping of Z's ringing after a 2 ns current pulse into Z, with FAST held high."""
     text = loop_margin.hold_fast((ROOT / "cells" / "lna.spice").read_text())
-    text = text.replace(".ends lna", "ikick 0 Z pulse(0 20u 200n 0.5n 0.5n 2n 1)\n.ends lna")
+    assert text.count("\n.ends lna_core\n") == 1
+    text = text.replace("\n.ends lna_core\n", "\nikick 0 Z pulse(0 20u 200n 0.5n 0.5n 2n 1)\n.ends lna_core\n")
     folder.mkdir(parents=True)
     (folder / "lna_kick.spice").write_text(text)
     circuit = (f"* kick at Z with FAST held high, at {corner.name}\n{corner.header()}.include lna_kick.spice\n"

@@ -1,7 +1,7 @@
 """Schematic copies of the noise-contribution study, its decks, and the check that the servo holds Z."""
 import pytest
 
-from slatik.netlist import NetlistError, read_subcircuit
+from slatik.netlist import NetlistError, instance_at, read_subcircuit
 from slatik.sizing import contributions
 from slatik.sizing.point import SCHEMATIC, PointError, corners
 
@@ -25,7 +25,8 @@ def small(tmp_path):
 
 @pytest.fixture(scope="module")
 def lna():
-    return read_subcircuit(SCHEMATIC, "lna")
+    """The subcircuit of lna's signal path, of which the variants are copies."""
+    return read_subcircuit(SCHEMATIC, instance_at(SCHEMATIC, "lna", contributions.CORE).model)
 
 
 def nodes(subcircuit):
@@ -54,6 +55,33 @@ def test_short_of_a_missing_resistor_fails(small):
         contributions.short(small, "xr9")
 
 
+UNITS = """* units
+.subckt amp IN OUT VDD VSS
+xm1 OUT IN s1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xr1_1 s1 VSS VSS rppd w=2u l=1u
+xr1_2 s1 VSS VSS rppd w=2u l=1u
+xr2_1 s1 m1 VSS rppd w=0.5u l=10u
+xr2_2 m1 m2 VSS rppd w=0.5u l=10u
+xr2_3 m2 mid VSS rppd w=0.5u l=10u
+xm2 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends amp
+"""
+
+
+def test_short_takes_every_unit(tmp_path):
+    path = tmp_path / "amp.spice"
+    path.write_text(UNITS)
+    amp = read_subcircuit(path, "amp")
+    shorted = contributions.short(amp, "xr2")
+    assert [instance.name for instance in shorted.instances] == ["xm1", "xr1_1", "xr1_2", "xm2"]
+    assert shorted.instance("xr1_2").nodes == ["mid", "VSS", "VSS"]
+    assert {"s1", "m1", "m2"}.isdisjoint(nodes(shorted))
+    assert contributions.short(amp, "xr1").instance("xm1").nodes == ["OUT", "IN", "VSS", "VSS"]
+    path.write_text(UNITS.replace("xr2_2 m1 m2", "xr2_2 m1 m9"))
+    with pytest.raises(NetlistError, match="no instance xr2 or units of it"):
+        contributions.short(read_subcircuit(path, "amp"), "xr2")
+
+
 def test_remove_needs_every_instance(small):
     assert [instance.name for instance in contributions.remove(small, ("xr3", "XM2")).instances] == \
         ["xm1", "xr1", "xr2"]
@@ -70,18 +98,72 @@ def test_netlist_reads_back_the_same(small, tmp_path):
 def test_rf_shorted_puts_m3s_source_on_y(lna):
     shorted = contributions.variant(lna, "no_rf")
     assert shorted.instance("xm3").nodes == ["VDD", "G3", "Y", "VSS"]
-    with pytest.raises(NetlistError, match="no instance xrf"):
-        shorted.instance("xrf")
+    for name in ("xrf", "xrf_1", "xrf_2"):
+        with pytest.raises(NetlistError, match=f"no instance {name}"):
+            shorted.instance(name)
     assert "s3" not in nodes(shorted)
-    assert len(shorted.instances) == len(lna.instances) - 1
+    # Rf is drawn as two units in parallel, and both go
+    assert len(shorted.instances) == len(lna.instances) - 2
 
 
-def test_branch_removed_keeps_its_bias_replica(lna):
+def test_branch_removed_keeps_its_bias_replica(lna, tmp_path):
     removed = contributions.variant(lna, "no_m10_m11")
     assert len(removed.instances) == len(lna.instances) - len(contributions.BRANCH)
     assert {"d10", "g10"}.isdisjoint(nodes(removed))
-    for name in ("xmpl10", "xmb10", "xms7", "xm5", "xm6"):
+    for name in ("xm5", "xm6"):
         removed.instance(name)
+    # the copy replaces the signal path alone, so the replica in lna_bias stays as drawn
+    path = tmp_path / "lna.spice"
+    path.write_text(contributions.replace_subcircuit(SCHEMATIC.read_text(), removed))
+    assert read_subcircuit(path, lna.name) == removed
+    assert read_subcircuit(path, "lna_bias") == read_subcircuit(SCHEMATIC, "lna_bias")
+    assert read_subcircuit(path, "lna") == read_subcircuit(SCHEMATIC, "lna")
+    for name in ("xmpl10", "xmb10", "xms7"):
+        instance_at(path, "lna", f"xbias.{name}")
+
+
+def test_replace_of_a_missing_subcircuit_fails(small):
+    with pytest.raises(NetlistError, match="no whole subcircuit amp"):
+        contributions.replace_subcircuit(SCHEMATIC.read_text(), small)
+
+
+def test_decks_read_their_nets_where_the_schematic_has_them(tmp_path):
+    contributions.paths(SCHEMATIC)
+    lines = contributions.operating_lines()
+    assert "let z_v = v(xdut.z)" in lines and "let zref_v = v(xdut.xbias.zref)" in lines
+    assert "let y_v = v(xdut.xcore.y)" in lines and "let vg6_v = v(xdut.vg6)" in lines
+    assert "let id6_a = @n.xdut.xcore.xm6.nsg13_lv_pmos[ids]" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" Y ", " Y2 ", "no net xcore.y below lna: subcircuit lna_core has no net y"),
+    ("\nxm6 ", "\nxm6r ", "no instance xcore.xm6 below lna"),
+    (" ZREF ", " ZREF2 ", "no net xbias.zref below lna: subcircuit lna_bias has no net zref"),
+], ids=["y", "m6", "zref"])
+def test_net_or_device_that_is_not_found_fails(tmp_path, old, new, message):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text(text.replace(old, new))
+    with pytest.raises(PointError, match=message):
+        contributions.run("as_is", corners()["tt"], 1, schematic, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_net_named_by_its_port_fails(tmp_path, monkeypatch):
+    # Z is a port of lna_core, so ngspice has no xdut.xcore.z
+    monkeypatch.setitem(contributions.NETS, "z_v", "xcore.z")
+    with pytest.raises(PointError, match="ngspice names net xcore.z below lna z"):
+        contributions.paths(SCHEMATIC)
+
+
+def test_command_fails_on_a_renamed_device(tmp_path, capsys):
+    text = SCHEMATIC.read_text()
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text(text.replace("\nxm6 ", "\nxm6r "))
+    assert contributions.main(["--folder", str(tmp_path / "runs"), "--schematic", str(schematic), "--corner", "tt",
+                               "--workers", "1"]) == 1
+    assert "no instance xcore.xm6 below lna" in capsys.readouterr().err
 
 
 def test_as_is_and_unknown_variant(lna):

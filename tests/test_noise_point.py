@@ -181,25 +181,85 @@ def raw(names, rows, count=None, points=None):
     return "\n".join(lines) + "\n"
 
 
-NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xm2.nsg13_lv_nmos",
-         "onoise_n.xdut.xm2.nsg13_lv_nmos_idid", "onoise_n.xdut.xr1.nr1",
-         "onoise_n.xdut.xr1.nr1_body thermal noise", "onoise_n.xdut.xmpl2.nsg13_lv_pmos",
-         "onoise_n.xdut.xmb1.nsg13_lv_nmos", "onoise_rs", "onoise_spectrum"]
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos",
+         "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos_idid", "onoise_n.xdut.xcore.xr1_1.nr1",
+         "onoise_n.xdut.xcore.xr1_2.nr1", "onoise_n.xdut.xbias.xmpl2.nsg13_lv_pmos",
+         "onoise_n.xdut.xbias.xmb1.nsg13_lv_nmos", "onoise_rs", "onoise_spectrum"]
+PARTS = {"xcore.xm2": "m2", "xcore.xr1_1": "r1", "xcore.xr1_2": "r1"}
 
 
 def test_contributions_by_hand(tmp_path):
     # gain 2: a part's output noise v refers to (v/2)^2 / (4 k T0 50); pick v so that each part is a round F - 1
     unit = math.sqrt(4 * BOLTZMANN * T0 * 50)
     inputs = unit * math.sqrt(1 + 0.5 + 0.2 + 0.03 + 0.01)
-    row = [1.84e9, inputs, 2 * unit * math.sqrt(0.5), 1.0, 2 * unit * math.sqrt(0.2), 1.0,
+    row = [1.84e9, inputs, 2 * unit * math.sqrt(0.5), 1.0, 2 * unit * math.sqrt(0.12), 2 * unit * math.sqrt(0.08),
            2 * unit * math.sqrt(0.03), 2 * unit * math.sqrt(0.01), 2 * unit, 2 * inputs]
     path = tmp_path / "noise.raw"
     path.write_text(raw(NAMES, [row]))
-    record, = point.contributions(path)
+    record, = point.contributions(path, PARTS)
     assert record.frequency == 1.84e9
     assert record.factor == pytest.approx(1.74)
-    # a device's own generators are not counted twice, and parts outside the model sum under bias
+    # a device's own generators are not counted twice, a resistor's units sum into it, and parts outside the
+    # model sum under bias
     assert record.parts == pytest.approx({"m2": 0.5, "r1": 0.2, "bias": 0.04, "rs": 1.0})
+
+
+@pytest.mark.parametrize("names, missing", [
+    ({**PARTS, "xcore.xm1": "m1"}, "xdut.xcore.xm1"),
+    ({**PARTS, "xcore.xr1_3": "r1"}, "xdut.xcore.xr1_3"),
+    ({"xm2": "m2"}, "xdut.xm2"),
+], ids=["device", "unit", "flat_path"])
+def test_part_not_in_the_record_fails(tmp_path, names, missing):
+    row = [1.84e9, 2e-9, 1e-9, 1e-9, 1e-9, 1e-9, 1e-10, 1e-10, 1e-9, 4e-9]
+    path = tmp_path / "noise.raw"
+    path.write_text(raw(NAMES, [row]))
+    with pytest.raises(point.PointError, match=f"holds no noise of {missing}$"):
+        point.contributions(path, names)
+
+
+def test_parts_follow_the_schematic():
+    names = point.parts()
+    assert names["xcore.xm2"] == "m2" and names["xcore.xms11"] == "header"
+    assert [path for path, name in names.items() if name == "r1"] == [f"xcore.xr1_{unit}" for unit in range(1, 5)]
+    assert [path for path, name in names.items() if name == "rf"] == ["xcore.xrf_1", "xcore.xrf_2"]
+    assert names["xcore.xri1"] == "line_g1" and names["xcore.xrzs"] == "sense"
+    assert "rf" not in point.parts(without=("rf",)).values()
+
+
+def test_resistance_by_its_units():
+    assert point.resistance(point.SCHEMATIC, "xcore.xrf") == \
+        "1 / (1 / @n.xdut.xcore.xrf_1.nr1[r_dc] + 1 / @n.xdut.xcore.xrf_2.nr1[r_dc])"
+    assert point.resistance(point.SCHEMATIC, "xcore.xrzb") == " + ".join(
+        f"@n.xdut.xcore.xrzb_{unit}.nr1[r_dc]" for unit in range(1, 5))
+    assert point.resistance(point.SCHEMATIC, "xcore.xrzs") == "@n.xdut.xcore.xrzs.nr1[r_dc]"
+
+
+def renamed(tmp_path, old, new):
+    text = point.SCHEMATIC.read_text()
+    assert text.count(old) == 1
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text(text.replace(old, new))
+    return schematic
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nxm4 ", "\nxm4r ", "no instance xcore.xm4 below lna"),
+    ("\nxrf_2 ", "\nxrf_3 ", "the units of xrf in lna_core are not numbered 1 to 2"),
+    ("\nxcd2 ", "\nxcd2r ", "no instance xcore.xcd2 below lna"),
+    ("\nxms11 s6 ENB VDD VDD sg13_lv_pmos", "\nxms11 s6 ENB VDD VSS sg13_lv_nmos", "is sg13_lv_nmos, not sg13_lv_pmos"),
+], ids=["device", "unit", "capacitor", "kind"])
+def test_part_that_is_not_found_fails_before_ngspice(tmp_path, old, new, message):
+    schematic = renamed(tmp_path, old, new)
+    with pytest.raises(point.PointError, match=message):
+        point.run(point.corners()["tt"], 1, tmp_path / "run", schematic=schematic)
+    assert not (tmp_path / "run" / "point.sp").exists()
+
+
+def test_command_fails_on_a_renamed_device(tmp_path, capsys):
+    schematic = renamed(tmp_path, "\nxm4 ", "\nxm4r ")
+    assert point.main(["--corner", "tt", "--folder", str(tmp_path / "runs"), "--schematic", str(schematic),
+                       "--workers", "1"]) == 1
+    assert "no instance xcore.xm4 below lna" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("mangle, message", [
@@ -217,7 +277,7 @@ def test_noise_record_garbled(tmp_path, mangle, message):
     path = tmp_path / "noise.raw"
     path.write_text(mangle(raw(NAMES, [row])))
     with pytest.raises(point.PointError, match=message):
-        point.contributions(path)
+        point.contributions(path, PARTS)
 
 
 def test_noise_record_not_finite_or_not_positive(tmp_path):
@@ -225,16 +285,16 @@ def test_noise_record_not_finite_or_not_positive(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(raw(NAMES, [row]))
     with pytest.raises(point.PointError, match="holds 'nan'"):
-        point.contributions(path)
+        point.contributions(path, PARTS)
     row = [1.84e9, 0.0, 1e-9, 1e-9, 1e-9, 1e-9, 1e-10, 1e-10, 1e-9, 4e-9]
     path.write_text(raw(NAMES, [row]))
     with pytest.raises(point.PointError, match="not positive"):
-        point.contributions(path)
+        point.contributions(path, PARTS)
 
 
 def test_noise_record_missing(tmp_path):
     with pytest.raises(point.PointError, match="no noise record"):
-        point.contributions(tmp_path / "none.raw")
+        point.contributions(tmp_path / "none.raw", PARTS)
 
 
 def test_unknown_corner_fails(capsys):

@@ -2,7 +2,7 @@ import pytest
 
 from slatik.check import saturation
 from slatik.check.saturation import Margin
-from slatik.ngspice import batch
+from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.point import PointError, corners
 from tests.figures import ROOT, read_printed
 
@@ -78,7 +78,7 @@ def test_nothing_to_judge_fails():
 def test_control_names_each_device_and_band():
     lines = saturation.control(2)
     assert lines[-1].split()[1:] == [f"{name}_margin_b2" for name in saturation.DEVICES]
-    assert ("let m6_margin_b2 = abs(@n.xdut.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm6.nsg13_lv_pmos[vdss])"
+    assert ("let m6_margin_b2 = abs(@n.xdut.xcore.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm6.nsg13_lv_pmos[vdss])"
             in lines)
 
 
@@ -132,16 +132,41 @@ def test_missing_schematic_fails(tmp_path):
         saturation.run(corners()["tt"], tmp_path, tmp_path / "none.spice")
 
 
-def test_renamed_device_fails(tmp_path):
+def renamed(tmp_path, old, new):
     text = SCHEMATIC.read_text()
-    assert text.count("\nxm4 ") == 1
+    assert text.count(old) == 1
     schematic = tmp_path / "lna.spice"
-    schematic.write_text(text.replace("\nxm4 ", "\nxm4r "))
-    with pytest.raises(PointError, match="no such device or model name n.xdut.xm4.nsg13_lv_nmos"):
+    schematic.write_text(text.replace(old, new))
+    return schematic
+
+
+def test_renamed_device_fails(tmp_path, capsys):
+    schematic = renamed(tmp_path, "\nxm4 ", "\nxm4r ")
+    with pytest.raises(PointError, match="no instance xcore.xm4 below lna: subcircuit lna_core has no instance xm4"):
         saturation.run(corners()["tt"], tmp_path / "run", schematic)
-    # ngspice prints no line at all for the devices of that band
+    assert not (tmp_path / "run" / "saturation.sp").exists()
+    assert saturation.main(["--folder", str(tmp_path / "runs"), "--corner", "tt", "--schematic", str(schematic)]) == 1
+    assert "saturation: tt: " in capsys.readouterr().err
+
+    # ngspice, given the deck all the same, finds no such device either
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    (folder / "saturation.sp").write_text(saturation.deck(corners()["tt"], schematic))
+    with pytest.raises(NgspiceError, match="no such device or model name n.xdut.xcore.xm4.nsg13_lv_nmos"):
+        batch(folder, "saturation.sp", 300)
+    # and prints no line at all for the devices of that band
     with pytest.raises(PointError, match="printed m1_margin_b1 0 times"):
-        saturation.read((tmp_path / "run" / "saturation.out").read_text(), [1, 2])
+        saturation.read((folder / "saturation.out").read_text(), [1, 2])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nxcore RFIN", "\nxsignal RFIN", "no path xcore below lna, at lna: subcircuit lna has no instance xcore"),
+    ("\nxm6 Z VG6 s6 VDD sg13_lv_pmos", "\nxm6 Z VG6 s6 VSS sg13_lv_nmos", "xcore.xm6 below lna is sg13_lv_nmos, "
+                                                                         "not sg13_lv_pmos"),
+], ids=["subcircuit", "kind"])
+def test_device_off_its_path_fails(tmp_path, old, new, message):
+    with pytest.raises(PointError, match=message):
+        saturation.run(corners()["tt"], tmp_path / "run", renamed(tmp_path, old, new))
 
 
 # pending rule

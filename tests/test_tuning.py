@@ -3,7 +3,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from slatik.netlist import NetlistError
 from slatik.sizing import tuning
 from slatik.sizing.point import PointError, corners
 
@@ -68,12 +67,34 @@ def test_bad_sweep_fails(tmp_path, text, message):
 
 def test_designed_ratio_by_widths(tmp_path):
     cell = tmp_path / "lna.spice"
+    top = ".subckt lna A\nxbias a lna_bias\n.ends lna\n"
+    cell.write_text(top + ".subckt lna_bias a\nxmpl4 a b c d sg13_lv_pmos w=20u l=1u ng=4\n"
+                    "xmpl4b a b e d sg13_lv_pmos w=30u l=1u ng=6\n.ends lna_bias\n")
+    assert tuning.designed_ratio(cell) == pytest.approx(2.5)
+    cell.write_text(top + ".subckt lna_bias a\nxmpl4 a b c d sg13_lv_pmos w=20u l=1u ng=4\n.ends lna_bias\n")
+    with pytest.raises(PointError, match="no instance xbias.xmpl4b below lna"):
+        tuning.designed_ratio(cell)
+    # the legs at lna's own level, as before the split, are not where the tuning reads them
     cell.write_text(".subckt lna A\nxmpl4 a b c d sg13_lv_pmos w=20u l=1u ng=4\n"
                     "xmpl4b a b e d sg13_lv_pmos w=30u l=1u ng=6\n.ends lna\n")
-    assert tuning.designed_ratio(cell) == pytest.approx(2.5)
-    cell.write_text(".subckt lna A\nxmpl4 a b c d sg13_lv_pmos w=20u l=1u ng=4\n.ends lna\n")
-    with pytest.raises(NetlistError, match="no instance xmpl4b"):
+    with pytest.raises(PointError, match="subcircuit lna has no instance xbias"):
         tuning.designed_ratio(cell)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nxm4 ", "\nxm4r ", "no instance xcore.xm4 below lna"),
+    ("\nxmb4 ", "\nxmb4r ", "no instance xbias.xmb4 below lna"),
+], ids=["m4", "replica"])
+def test_device_that_is_not_found_fails(tmp_path, capsys, old, new, message):
+    text = (tuning.SCHEMATIC).read_text()
+    assert text.count(old) == 1
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text(text.replace(old, new))
+    with pytest.raises(PointError, match=message):
+        tuning.run(corners()["tt"], tmp_path / "run", schematic)
+    assert not (tmp_path / "run").exists()
+    assert tuning.main(["--folder", str(tmp_path / "runs"), "--corner", "tt", "--schematic", str(schematic)]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

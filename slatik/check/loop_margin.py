@@ -52,6 +52,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slatik.bench.waveform import WaveformError, read_columns
+from slatik.netlist import NetlistError, net_at, subcircuit_at
 from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.point import LIMITS, SCHEMATIC, PointError, corners
 
@@ -60,6 +61,7 @@ BENCH = ROOT / "benches" / "lna_sp.sp"
 PENDING_ROW = "check:loop_margin"
 FAST_ROW = "check:fast_start_loop"
 INSTANCE = "xdut"
+TOP = "lna"
 SWEEP = "dec 40 1e3 100e6"
 LIMIT_HZ = 100e6
 MINIMUM_DEG = 45.0
@@ -78,6 +80,8 @@ class Break:
     subckt: str
     node: str
     terminals: tuple
+    # the instance path from the benches' instance down to subckt, empty where subckt is the one instantiated
+    path: str = ""
 
     @property
     def moved(self):
@@ -86,8 +90,8 @@ class Break:
 
 # the moved terminals are (instance, pin) with the pin counted from 1
 BREAKS = (
-    Break("z", "lna", "Z", (("xc3", 1), ("xrzs", 1))),
-    Break("servo", "lna", "VG6", (("xm6", 2),)),
+    Break("z", "lna_core", "Z", (("xc3", 1), ("xrzs", 1)), "xcore"),
+    Break("servo", "lna_core", "VG6", (("xm6", 2),), "xcore"),
 )
 FAST_BREAKS = tuple(item for item in BREAKS if item.name == "servo")
 
@@ -195,39 +199,74 @@ def _mos(words):
     return plain[0], plain[1], plain[2], polarity
 
 
+def _subckt_ports(lines, start):
+    return [word for word in lines[start].split()[2:] if "=" not in word]
+
+
 def hold_fast(text, hold=HOLD):
     """The netlist with the fast start's transmission gates held on: the gates on FAST move to a net held
-    at the supply, those on FASTB to a net held at ground."""
+    at the supply, those on FASTB to a net held at ground. FAST is followed from hold's subckt through every
+    instance of a subckt that it reaches, by the port that it joins there."""
     what = f"fast hold on {hold.on}"
     lines = _logical_lines(text)
-    start, end = _subckt_body(lines, hold.subckt, what)
-    devices = {}
-    for number in range(start + 1, end):
-        words = lines[number].split()
-        found = _mos(words) if words else None
-        if found:
-            devices[number] = found
-
     high, low = f"hold_{hold.on.lower()}", f"hold_{hold.off.lower()}"
-    on = [number for number, device in devices.items() if device[1].lower() == hold.on.lower()]
-    if not on:
-        raise LoopError(f"{what}: no mosfet in subckt {hold.subckt} has its gate on {hold.on}")
-    moves = {}
-    for number in on:
-        drain, _, source, polarity = devices[number]
-        name = lines[number].split()[0]
-        if polarity != "n":
-            raise LoopError(f"{what}: {name} is a pmos, where a transmission gate has its nmos on {hold.on}")
-        channel = {drain.lower(), source.lower()}
-        partners = [other for other, device in devices.items()
-                    if device[1].lower() == hold.off.lower() and device[3] == "p"
-                    and {device[0].lower(), device[2].lower()} == channel]
-        if not partners:
-            raise LoopError(f"{what}: {name} has no pmos gated by {hold.off} across {drain} and {source}")
-        moves[number] = high
-        for other in partners:
-            moves[other] = low
+    moves, holds = {}, {}
+    # each visit is a subckt with its own names of the four nets, None where a net does not reach it
+    queue = [(hold.subckt, (hold.on, hold.off, hold.supply, hold.ground))]
+    seen = set()
+    while queue:
+        subckt, names = queue.pop(0)
+        key = (subckt.lower(), tuple(name and name.lower() for name in names))
+        if key in seen:
+            continue
+        seen.add(key)
+        start, end = _subckt_body(lines, subckt, what)
+        on, off, supply, ground = (name.lower() if name else None for name in names)
+        devices = {}
+        for number in range(start + 1, end):
+            words = lines[number].split()
+            if not words:
+                continue
+            found = _mos(words)
+            if found:
+                devices[number] = found
+                continue
+            if words[0][0].lower() != "x" or on is None:
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, nodes = nodes[-1], [node.lower() for node in nodes[:-1]]
+            if on not in nodes:
+                continue
+            # FAST may not pass into a cell that the schematic does not hold, where its gates could not be seen
+            inner = _subckt_body(lines, model, f"{what}, through {words[0]}")[0]
+            ports = _subckt_ports(lines, inner)
+            if len(ports) != len(nodes):
+                raise LoopError(f"{what}: {words[0]} joins {len(nodes)} nets to the {len(ports)} ports of {model}")
+            queue.append((model, tuple(ports[nodes.index(name)] if name in nodes else None
+                                       for name in (on, off, supply, ground))))
 
+        for number, (drain, gate, source, polarity) in devices.items():
+            if gate.lower() != on:
+                continue
+            name = lines[number].split()[0]
+            if polarity != "n":
+                raise LoopError(f"{what}: {name} is a pmos, where a transmission gate has its nmos on {hold.on}")
+            channel = {drain.lower(), source.lower()}
+            partners = [other for other, device in devices.items()
+                        if off is not None and device[1].lower() == off and device[3] == "p"
+                        and {device[0].lower(), device[2].lower()} == channel]
+            if not partners:
+                raise LoopError(f"{what}: {name} has no pmos gated by {hold.off} across {drain} and {source}")
+            if supply is None or ground is None:
+                raise LoopError(f"{what}: subckt {subckt} holds {name} but does not reach {hold.supply} and "
+                                f"{hold.ground}")
+            moves[number] = high
+            for other in partners:
+                moves[other] = low
+            holds[end] = [f"v{high} {high} {names[2]} dc 0", f"v{low} {low} {names[3]} dc 0"]
+
+    if not moves:
+        raise LoopError(f"{what}: no mosfet in subckt {hold.subckt} or below it has its gate on {hold.on}")
     # the list is checked as well, so that a gate taken off FAST cannot leave its device out silently
     found = sorted(lines[number].split()[0].lower() for number in moves)
     if found != sorted(device.lower() for device in hold.devices):
@@ -236,7 +275,8 @@ def hold_fast(text, hold=HOLD):
         words = lines[number].split()
         words[2] = net
         lines[number] = " ".join(words)
-    lines[end:end] = [f"v{high} {high} {hold.supply} dc 0", f"v{low} {low} {hold.ground} dc 0"]
+    for end in sorted(holds, reverse=True):
+        lines[end:end] = holds[end]
     return "\n".join(lines) + "\n"
 
 
@@ -271,15 +311,32 @@ def record_name(setting, item, injection):
     return f"{setting}_{item.name}_{injection}.txt"
 
 
-def control(settings, breaks=BREAKS, instance=INSTANCE, sweep=SWEEP):
-    """ngspice commands of both runs at every break and setting; settings are (label, commands)."""
+def nets(schematic, breaks=BREAKS, top=TOP):
+    """ngspice's name below the benches' instance of top of each break's node, by break. A node on a port of
+    its subckt is named by the net that it joins above. A break whose path does not lead into its subckt fails."""
+    found = {}
+    for item in breaks:
+        try:
+            holder = subcircuit_at(schematic, top, item.path)
+            if holder.name.lower() != item.subckt.lower():
+                raise LoopError(f"break {item.name}: {item.path or top} is {holder.name}, not {item.subckt}")
+            found[item.name] = net_at(schematic, top, f"{item.path}.{item.node}" if item.path else item.node)
+        except NetlistError as error:
+            raise LoopError(f"break {item.name}: {error}") from None
+    return found
+
+
+def control(settings, breaks=BREAKS, instance=INSTANCE, sweep=SWEEP, names=None):
+    """ngspice commands of both runs at every break and setting; settings are (label, commands). names gives
+    ngspice's name of each break's node below instance, where it is not the node itself."""
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for label, commands in settings:
         lines += list(commands)
         for item in breaks:
-            source = f"v.{instance}.vloop_{item.name}"
-            shunt = f"i.{instance}.iloop_{item.name}"
-            node = f"{instance}.{item.node}".lower()
+            where = f"{instance}.{item.path}" if item.path else instance
+            source = f"v.{where}.vloop_{item.name}"
+            shunt = f"i.{where}.iloop_{item.name}"
+            node = f"{instance}.{(names or {}).get(item.name, item.node)}".lower()
             lines += [f"alter @{source}[acmag] = 1", f"ac {sweep}",
                       f"let v_re = real(v({node}))", f"let v_im = imag(v({node}))",
                       f"wrdata {record_name(label, item, 'v')} v_re v_im",
@@ -537,13 +594,13 @@ def measure(folder, settings, breaks, corner, mode="normal"):
     return results
 
 
-def write_deck(folder, circuit, settings, breaks):
+def write_deck(folder, circuit, settings, breaks, names=None):
     """A fresh run folder holding the deck of circuit with the runs of every setting and break."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    lines = control(settings, breaks)
+    lines = control(settings, breaks, names=names)
     (folder / "loop.sp").write_text(circuit.rstrip("\n") + "\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return folder
 
@@ -566,6 +623,7 @@ def run_corner(corner, folder, schematic=SCHEMATIC, bench=BENCH, breaks=BREAKS, 
     results = []
     for mode in modes:
         used = fast_breaks if mode == "fast" else breaks
+        names = nets(schematic, used)
         broken = break_schematic(text, used)
         if mode == "fast":
             broken = hold_fast(broken)
@@ -573,7 +631,7 @@ def run_corner(corner, folder, schematic=SCHEMATIC, bench=BENCH, breaks=BREAKS, 
         circuit = (f"* loop_margin: the LNA's low-frequency loop broken at {', '.join(item.name for item in used)}"
                    f"{held}, at {corner.name}\n{corner.header()}.include lna_loop.spice\n{surroundings(bench)}")
         settings = band_settings(bands, mode)
-        run = write_deck(folder / mode, circuit, settings, used)
+        run = write_deck(folder / mode, circuit, settings, used, names)
         (run / "lna_loop.spice").write_text(broken)
         run_ngspice(run, "loop.sp")
         results += measure(run, settings, used, corner.name, mode)

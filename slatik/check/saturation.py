@@ -12,7 +12,7 @@ from pathlib import Path
 
 from slatik.check.loop_margin import LoopError, listed
 from slatik.ngspice import NgspiceError, batch
-from slatik.sizing.point import LIMITS, SCHEMATIC, PointError, corners, read_printed
+from slatik.sizing.point import LIMITS, SCHEMATIC, PointError, corners, device_path, read_printed
 from slatik.table import simple
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -24,11 +24,12 @@ TIMEOUT = 300
 # the label of each BAND setting, as in the specification's rows, and the bench's band parameter
 BANDS = {1: 0, 2: 1}
 BAND_NAMES = {1: "low", 2: "high"}
-# name: instance in cells/lna.spice and its kind; the switches and the bias network are not on the signal path
+# name: path below lna in cells/lna.spice and kind; the switches and the bias network are not on the signal path
 DEVICES = {
-    "m1": ("xm1", "nmos"), "m2": ("xm2", "nmos"), "m12": ("xm12", "pmos"), "m3": ("xm3", "nmos"),
-    "m4": ("xm4", "nmos"), "m5": ("xm5", "nmos"), "m6": ("xm6", "pmos"), "m10": ("xm10", "nmos"),
-    "m11": ("xm11", "nmos"), "m7": ("xm7", "nmos"), "m8": ("xm8", "nmos"),
+    "m1": ("xcore.xm1", "nmos"), "m2": ("xcore.xm2", "nmos"), "m12": ("xcore.xm12", "pmos"),
+    "m3": ("xcore.xm3", "nmos"), "m4": ("xcore.xm4", "nmos"), "m5": ("xcore.xm5", "nmos"),
+    "m6": ("xcore.xm6", "pmos"), "m10": ("xcore.xm10", "nmos"), "m11": ("xcore.xm11", "nmos"),
+    "m7": ("xcore.xm7", "nmos"), "m8": ("xcore.xm8", "nmos"),
 }
 
 
@@ -42,8 +43,8 @@ class Margin:
 def control(band, prefix=PREFIX, devices=DEVICES):
     """ngspice lines, after an op, that print each device's margin as NAME_margin_bBAND = VALUE."""
     lines = []
-    for name, (instance, kind) in devices.items():
-        node = f"@n.{prefix}{instance}.nsg13_lv_{kind}"
+    for name, (path, kind) in devices.items():
+        node = f"@n.{prefix}{path}.nsg13_lv_{kind}"
         lines.append(f"let {name}_margin_b{band} = abs({node}[vds]) - abs({node}[vdss])")
     lines.append("print " + " ".join(f"{name}_margin_b{band}" for name in devices))
     return lines
@@ -79,11 +80,18 @@ def deck(corner, schematic=SCHEMATIC, bench=BENCH, bands=BANDS, prefix=PREFIX, d
             + "\n".join(lines) + "\n.endc\n.end\n")
 
 
+def verify(schematic=SCHEMATIC, devices=DEVICES):
+    """Fails unless the schematic holds every device at its path and of its kind."""
+    for path, kind in devices.values():
+        device_path(schematic, path, kind)
+
+
 def run(corner, folder, schematic=SCHEMATIC, bands=BANDS, devices=DEVICES):
     """Every device's margin at every band of one corner, from one ngspice run in folder."""
     schematic = Path(schematic)
     if not schematic.is_file():
         raise PointError(f"no schematic {schematic}")
+    verify(schematic, devices)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "saturation.sp").write_text(deck(corner, schematic, bands=bands, devices=devices))

@@ -5,36 +5,46 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from slatik.netlist import NetlistError, read_subcircuit
+from slatik.netlist import NetlistError, instance_at, net_at, read_subcircuit, resistor_units
 from slatik.ngspice import NgspiceError, batch
 from slatik.table import simple
 from slatik.sizing.point import (BANDS, BOLTZMANN, LABELS as PART_LABELS, LIMITS, ORDER, PREFIX, RS, SCHEMATIC, T0,
-                                 PointError, circuit, contributions, corners, read_printed)
+                                 TOP, PointError, circuit, contributions, corners, device_path, parts, read_printed)
 
 ROOT = Path(__file__).resolve().parents[2]
 NOISE_BENCH = ROOT / "benches" / "lna_noise.sp"
 SP_BENCH = ROOT / "benches" / "lna_sp.sp"
 TIMEOUT = 300
 
+# the instance of lna that holds the signal path, whose copies the variants are
+CORE = "xcore"
 # the noise-cancelling branch into Z, with its coupling, bias resistor and fast-start switches
 BRANCH = ("xc10", "xr10", "xmf10", "xmf10p", "xm10", "xm11")
+# the model's parts that each variant takes out
+GONE = {"as_is": (), "no_rf": ("rf",), "no_m10_m11": ("m10", "m11", "r10")}
 # the servo must hold Z within this of its level as drawn, in V
 Z_LIMIT = 0.01
 VARIANTS = ("as_is", "no_rf", "no_m10_m11")
 LABELS = {"as_is": "as is", "no_rf": "no Rf", "no_m10_m11": "no M10/M11"}
 DC = ("z_v", "zref_v", "vg6_v", "y_v", "id6_a")
+# the nets of the DC levels below lna, as ngspice names them, and M6
+NETS = {"z_v": "z", "zref_v": "xbias.zref", "vg6_v": "vg6", "y_v": "xcore.y"}
+M6 = "xcore.xm6"
 
 
 def short(subcircuit, resistor):
-    """The subcircuit without a resistor, its first node joined to its second."""
-    part = subcircuit.instance(resistor)
-    if len(part.nodes) < 2:
-        raise NetlistError(f"{resistor} has fewer than two nodes")
-    gone, kept = part.nodes[0], part.nodes[1]
+    """The subcircuit without a resistor, or every unit of it, its first end joined to its second."""
+    try:
+        units = resistor_units(subcircuit, resistor)
+    except NetlistError as error:
+        raise NetlistError(f"subcircuit {subcircuit.name} has no instance {resistor} or units of it "
+                           f"({error})") from None
+    gone, kept = units.ends
     if gone.lower() in (port.lower() for port in subcircuit.ports):
         raise NetlistError(f"{resistor}'s node {gone} is a port of {subcircuit.name}, so it is not shorted")
+    removed = {id(unit) for unit in units.instances}
     instances = [replace(instance, nodes=[kept if node.lower() == gone.lower() else node for node in instance.nodes])
-                 for instance in subcircuit.instances if instance is not part]
+                 for instance in subcircuit.instances if id(instance) not in removed]
     return replace(subcircuit, instances=instances)
 
 
@@ -65,9 +75,39 @@ def netlist(subcircuit):
 
 
 def operating_lines(prefix=PREFIX):
-    return ["op", f"let z_v = v({prefix}z)", f"let zref_v = v({prefix}zref)", f"let vg6_v = v({prefix}vg6)",
-            f"let y_v = v({prefix}y)",
-            f"let id6_a = @n.{prefix}xm6.nsg13_lv_pmos[ids]", "print " + " ".join(DC)]
+    lines = ["op"] + [f"let {name} = v({prefix}{net})" for name, net in NETS.items()]
+    return lines + [f"let id6_a = @n.{prefix}{M6}.nsg13_lv_pmos[ids]", "print " + " ".join(DC)]
+
+
+def paths(schematic):
+    """Fails unless the schematic holds every net and device that the decks read, as the decks name them."""
+    for net in NETS.values():
+        try:
+            named = net_at(schematic, TOP, net)
+        except NetlistError as error:
+            raise PointError(str(error)) from None
+        if named != net:
+            raise PointError(f"{schematic}: ngspice names net {net} below {TOP} {named}")
+    device_path(schematic, M6, "pmos")
+
+
+def replace_subcircuit(text, subcircuit):
+    """The text with one .subckt block written anew from subcircuit."""
+    lines = text.splitlines()
+    start = end = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if start is None and words[0].lower() == ".subckt" and len(words) > 1 \
+                and words[1].lower() == subcircuit.name.lower():
+            start = number
+        elif start is not None and words[0].lower() == ".ends":
+            end = number
+            break
+    if start is None or end is None:
+        raise NetlistError(f"no whole subcircuit {subcircuit.name} to replace")
+    return "\n".join(lines[:start] + netlist(subcircuit).splitlines() + lines[end + 1:]) + "\n"
 
 
 def noise_deck(corner, band, schematic, bench=NOISE_BENCH, prefix=PREFIX):
@@ -124,9 +164,11 @@ class Result:
 
 
 def run(variant_name, corner, band, schematic, folder):
+    paths(schematic)
+    names = parts(schematic, GONE[variant_name])
     noise = simulate(folder, "noise", noise_deck(corner, band, schematic), ["nf_db", *DC])
     match = simulate(folder, "sp", sp_deck(corner, band, schematic), ["s21_db", "s11_db"])
-    centre = contributions(folder / "parts.raw")[1]
+    centre = contributions(folder / "parts.raw", names)[1]
     return Result(variant_name, corner.name, band, noise["nf_db"], match["s21_db"], match["s11_db"],
                   *(noise[name] for name in DC), centre.factor, centre.parts)
 
@@ -200,13 +242,16 @@ def main(argv=None):
         unknown = [name for name in names if name not in known]
         if unknown:
             raise PointError(f"{LIMITS} has no corner {', '.join(unknown)}")
-        drawn = read_subcircuit(args.schematic, "lna")
+        if not args.schematic.is_file():
+            raise PointError(f"no schematic {args.schematic}")
+        text = args.schematic.read_text()
+        drawn = read_subcircuit(args.schematic, instance_at(args.schematic, TOP, CORE).model)
         jobs = []
         for name in VARIANTS:
             schematic = args.folder / name / "lna.spice"
             schematic.parent.mkdir(parents=True, exist_ok=True)
-            schematic.write_text(f"* lna, {LABELS[name]}, written from {args.schematic}\n\n"
-                                 + netlist(variant(drawn, name)))
+            schematic.write_text(f"* lna, {LABELS[name]}, written from {args.schematic}\n"
+                                 + replace_subcircuit(text, variant(drawn, name)))
             jobs += [(name, known[corner], band, schematic, args.folder / name / f"{corner}_b{band}")
                      for corner in names for band in BANDS]
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from slatik.netlist import NetlistError, instance_at, units_at
 from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.noise import BOLTZMANN, T0, Device, Line, Lna, decibels
 from slatik.table import simple
@@ -16,23 +17,28 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "lna_noise.sp"
 SCHEMATIC = ROOT / "cells" / "lna.spice"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+# the benches' instance of lna, and the paths below it
+TOP = "lna"
 PREFIX = "xdut."
 TIMEOUT = 300
 RS = 50.0
 
-# model name: instance in cells/lna.spice and its kind
+# model name: path below lna and kind
 DEVICES = {
-    "m1": ("xm1", "nmos"), "m2": ("xm2", "nmos"), "m3": ("xm3", "nmos"), "m4": ("xm4", "nmos"),
-    "m5": ("xm5", "nmos"), "m6": ("xm6", "pmos"), "header": ("xms11", "pmos"), "m7": ("xm7", "nmos"),
-    "m8": ("xm8", "nmos"), "m10": ("xm10", "nmos"), "m11": ("xm11", "nmos"), "m12": ("xm12", "pmos"),
+    "m1": ("xcore.xm1", "nmos"), "m2": ("xcore.xm2", "nmos"), "m3": ("xcore.xm3", "nmos"),
+    "m4": ("xcore.xm4", "nmos"), "m5": ("xcore.xm5", "nmos"), "m6": ("xcore.xm6", "pmos"),
+    "header": ("xcore.xms11", "pmos"), "m7": ("xcore.xm7", "nmos"), "m8": ("xcore.xm8", "nmos"),
+    "m10": ("xcore.xm10", "nmos"), "m11": ("xcore.xm11", "nmos"), "m12": ("xcore.xm12", "pmos"),
 }
-RESISTORS = {"r1": "xr1", "r12": "xr12", "rf": "xrf", "r3": "xr3", "r4": "xr4", "r10": "xr10", "r7": "xr7",
-             "sense": "xrzs"}
-CAPACITORS = {"cin": "xcin", "cout": "xcout", "c3": "xc3", "c4": "xc4", "c10": "xc10", "c7": "xc7"}
+# a resistor may be held as units, whose resistance is summed by their join
+RESISTORS = {"r1": "xcore.xr1", "r12": "xcore.xr12", "rf": "xcore.xrf", "r3": "xcore.xr3", "r4": "xcore.xr4",
+             "r10": "xcore.xr10", "r7": "xcore.xr7", "sense": "xcore.xrzs"}
+CAPACITORS = {"cin": "xcore.xcin", "cout": "xcore.xcout", "c3": "xcore.xc3", "c4": "xcore.xc4",
+              "c10": "xcore.xc10", "c7": "xcore.xc7"}
 # bias line at a gate: its resistor (None where the line is driven directly) and its capacitor
 LINES = {
-    "g1": ("xri1", "xcd1"), "g2": ("xri2", "xcd2"), "g12": ("xri12", "xcd12"),
-    "cas": ("xric", "xcdc"), "g6": (None, "xcc"), "g8": ("xri8", "xcd8"),
+    "g1": ("xcore.xri1", "xcore.xcd1"), "g2": ("xcore.xri2", "xcore.xcd2"), "g12": ("xcore.xri12", "xcore.xcd12"),
+    "cas": ("xcore.xric", "xcore.xcdc"), "g6": (None, "xcore.xcc"), "g8": ("xcore.xri8", "xcore.xcd8"),
 }
 FIGURES = ("gm", "gmb", "gds", "sid", "rg", "sfl", "cdd", "cdg", "cds", "cgd", "cgg", "cgs", "csd", "csg", "css",
            "cgsol", "cgdol", "cjs", "cjd")
@@ -77,22 +83,59 @@ def _vector(name):
     return re.sub(r"\W", "_", name)
 
 
-def control(prefix=PREFIX):
-    """ngspice lines that print every value the model takes, as NAME = VALUE."""
+def element_path(schematic, path, model):
+    """An instance of model at a path below lna; one that is not there, or of another model, fails."""
+    try:
+        found = instance_at(schematic, TOP, path).model
+    except NetlistError as error:
+        raise PointError(str(error)) from None
+    if found.lower() != model:
+        raise PointError(f"{schematic}: {path} below {TOP} is {found}, not {model}")
+    return path
+
+
+def device_path(schematic, path, kind):
+    """A kit mosfet at a path below lna."""
+    return element_path(schematic, path, f"sg13_lv_{kind}")
+
+
+def resistor_paths(schematic, path):
+    """The paths of a resistor's units below lna and their join."""
+    try:
+        units, paths = units_at(schematic, TOP, path)
+    except NetlistError as error:
+        raise PointError(str(error)) from None
+    return paths, units.join
+
+
+def resistance(schematic, path, prefix=PREFIX):
+    """ngspice's expression of a resistor's DC resistance, its units joined as the schematic joins them."""
+    paths, join = resistor_paths(schematic, path)
+    values = [f"@n.{prefix}{unit}.nr1[r_dc]" for unit in paths]
+    if join == "parallel":
+        return "1 / (" + " + ".join(f"1 / {value}" for value in values) + ")"
+    return " + ".join(values)
+
+
+def control(schematic=SCHEMATIC, prefix=PREFIX):
+    """ngspice lines that print every value the model takes, as NAME = VALUE. Every path is looked up in the
+    schematic first, so that one that is not there fails before ngspice runs."""
     lines = ["let kelvin = $temp + 273.15", "print kelvin"]
-    for name, (instance, kind) in DEVICES.items():
+    for name, (path, kind) in DEVICES.items():
+        device_path(schematic, path, kind)
         for figure in FIGURES:
-            lines.append(f"let {name}_{figure} = @n.{prefix}{instance}.nsg13_lv_{kind}[{figure}]")
+            lines.append(f"let {name}_{figure} = @n.{prefix}{path}.nsg13_lv_{kind}[{figure}]")
         lines.append("print " + " ".join(f"{name}_{figure}" for figure in FIGURES))
     resistors = dict(RESISTORS)
     resistors.update({f"line_{name}": resistor for name, (resistor, _) in LINES.items() if resistor})
-    for name, instance in resistors.items():
-        lines.append(f"let {name}_ohm = @n.{prefix}{instance}.nr1[r_dc]")
+    for name, path in resistors.items():
+        lines.append(f"let {name}_ohm = {resistance(schematic, path, prefix)}")
         lines.append(f"print {name}_ohm")
     capacitors = dict(CAPACITORS)
     capacitors.update({f"line_{name}": capacitor for name, (_, capacitor) in LINES.items()})
-    for name, instance in capacitors.items():
-        lines.append(f"let {name}_farad = @c.{prefix}{instance}.c1[capacitance]")
+    for name, path in capacitors.items():
+        element_path(schematic, path, "cap_cmim")
+        lines.append(f"let {name}_farad = @c.{prefix}{path}.c1[capacitance]")
         lines.append(f"print {name}_farad")
     return lines
 
@@ -120,7 +163,7 @@ def deck(corner, band, schematic=SCHEMATIC, bench=BENCH, prefix=PREFIX):
         f"alterparam band={band - 1}",
         "reset",
         "op",
-        *control(prefix),
+        *control(schematic, prefix),
         f"noise v(rfout) vs lin 3 {low:g} {high:g} 1",
         "setplot noise1",
         "set filetype=ascii",
@@ -255,36 +298,50 @@ def read_raw(path):
     return names, columns
 
 
-# the model's name of each part that ngspice reports, by instance
-PARTS = {instance: name for name, (instance, _) in DEVICES.items()}
-PARTS.update({instance: name for name, instance in RESISTORS.items()})
-PARTS.update({resistor: f"line_{name}" for name, (resistor, _) in LINES.items() if resistor})
+def parts(schematic=SCHEMATIC, without=()):
+    """The model's name of each part that ngspice reports, by its path below lna; every unit of a resistor
+    is its part. Parts named in without are left out, for a copy of the schematic that has none."""
+    found = {}
+    for name, (path, kind) in DEVICES.items():
+        if name not in without:
+            found[device_path(schematic, path, kind).lower()] = name
+    resistors = dict(RESISTORS)
+    resistors.update({f"line_{name}": resistor for name, (resistor, _) in LINES.items() if resistor})
+    for name, path in resistors.items():
+        if name not in without:
+            found.update({unit.lower(): name for unit in resistor_paths(schematic, path)[0]})
+    return found
 
 
-def contributions(path, prefix=PREFIX):
+def contributions(path, names, prefix=PREFIX):
     """ngspice's noise of each part referred to the input, in F - 1, at each frequency of the record.
 
-    Parts of the signal path keep the model's names, the source resistor is 'rs', and every other
-    part of the LNA is summed under 'bias'.
+    names maps the path of a part below the benches' instance to the model's name of it, and every one
+    of them must be in the record. The source resistor is 'rs', and every other part of the LNA is summed
+    under 'bias'.
     """
-    names, columns = read_raw(path)
+    listed, columns = read_raw(path)
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in columns:
             raise PointError(f"{path} holds no {needed}")
-    pattern = re.compile(rf"^onoise_(?:[nrc]\.)?{re.escape(prefix)}(\w+)\.(?:nsg13_lv_[np]mos|nr1)$")
-    totals = {}
-    for name in names:
+    pattern = re.compile(rf"^onoise_(?:[nrc]\.)?{re.escape(prefix)}([\w.]+?)\.(?:nsg13_lv_[np]mos|nr1)$")
+    totals, found = {}, set()
+    for name in listed:
         if name == "onoise_rs":
             part = "rs"
         else:
             match = pattern.match(name)
             if not match:
                 continue
-            part = PARTS.get(match.group(1), "bias")
+            part = names.get(match.group(1), "bias")
+            found.add(match.group(1))
         squares = [value ** 2 for value in columns[name]]
         totals[part] = [old + new for old, new in zip(totals.get(part, [0.0] * len(squares)), squares)]
     if "rs" not in totals:
         raise PointError(f"{path} holds no noise of the source resistor rs, so no part noise was written")
+    missing = sorted(set(names) - found)
+    if missing:
+        raise PointError(f"{path} holds no noise of {', '.join(prefix + name for name in missing)}")
     records = []
     for position, frequency in enumerate(columns["frequency"]):
         output, inputs = columns["onoise_spectrum"][position], columns["inoise_spectrum"][position]
@@ -292,8 +349,8 @@ def contributions(path, prefix=PREFIX):
             raise PointError(f"{path}: the noise spectra are not positive at {frequency:g} Hz")
         scale = (inputs / output) ** 2 / (4 * BOLTZMANN * T0 * RS)
         factor = inputs ** 2 / (4 * BOLTZMANN * T0 * RS)
-        parts = {part: squares[position] * scale for part, squares in totals.items()}
-        records.append(Record(frequency, factor, parts))
+        shares = {part: squares[position] * scale for part, squares in totals.items()}
+        records.append(Record(frequency, factor, shares))
     return records
 
 
@@ -312,12 +369,13 @@ def run(corner, band, folder, schematic=SCHEMATIC, prefix=PREFIX):
     """One ngspice run in its own folder; the printed values and ngspice's noise records."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    names = parts(schematic)
     (folder / "point.sp").write_text(deck(corner, band, schematic, prefix=prefix))
     try:
         printed = batch(folder, "point.sp", TIMEOUT)
     except NgspiceError as error:
         raise PointError(str(error)) from None
-    return read_printed(printed, printed_names()), contributions(folder / f"noise_b{band}.raw", prefix)
+    return read_printed(printed, printed_names()), contributions(folder / f"noise_b{band}.raw", names, prefix)
 
 
 @dataclass(frozen=True)
@@ -344,7 +402,7 @@ def compare(corner, band, folder, schematic=SCHEMATIC):
 ORDER = ("m2", "m1", "r1", "m12", "r12", "m3", "rf", "m4", "m5", "m10", "m11", "m6", "header", "m7", "m8",
          "r3", "r4", "r10", "r7", "sense", "line_g1", "line_g2", "line_g12", "line_cas", "line_g8", "bias")
 LABELS = {"rf": "Rf", "header": "xms11", "sense": "xrzs", "bias": "others"}
-LABELS.update({f"line_{name}": resistor for name, (resistor, _) in LINES.items() if resistor})
+LABELS.update({f"line_{name}": resistor.rpartition(".")[2] for name, (resistor, _) in LINES.items() if resistor})
 
 
 def table(comparisons):

@@ -6,15 +6,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slatik.bench.waveform import WaveformError, read_columns
-from slatik.netlist import NetlistError, read_subcircuit
+from slatik.netlist import NetlistError, instance_at
 from slatik.ngspice import NgspiceError, batch
-from slatik.sizing.point import LIMITS, PREFIX, SCHEMATIC, PointError, corners, read_printed
+from slatik.sizing.point import LIMITS, PREFIX, SCHEMATIC, TOP, PointError, corners, device_path, read_printed
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "lna_sp.sp"
 TIMEOUT = 300
 START, STOP, POINTS = 0.5e9, 4.0e9, 351
 BANDS = {0: (1.80e9, 1.88e9), 1: (2.40e9, 2.48e9)}
+# M4 and its replica, and the two pmos legs of the replica's bias, below lna
+M4, REPLICA = "xcore.xm4", "xbias.xmb4"
+LEGS = ("xbias.xmpl4", "xbias.xmpl4b")
 
 
 @dataclass(frozen=True)
@@ -40,9 +43,9 @@ def deck(corner, schematic=SCHEMATIC, bench=BENCH, prefix=PREFIX):
             f"alterparam band={band}",
             "reset",
             "op",
-            f"let gm4_b{band} = @n.{prefix}xm4.nsg13_lv_nmos[gm]",
-            f"let id4_b{band} = @n.{prefix}xm4.nsg13_lv_nmos[ids]",
-            f"let leg_b{band} = @n.{prefix}xmb4.nsg13_lv_nmos[ids]",
+            f"let gm4_b{band} = @n.{prefix}{M4}.nsg13_lv_nmos[gm]",
+            f"let id4_b{band} = @n.{prefix}{M4}.nsg13_lv_nmos[ids]",
+            f"let leg_b{band} = @n.{prefix}{REPLICA}.nsg13_lv_nmos[ids]",
             f"print gm4_b{band} id4_b{band} leg_b{band}",
             f"sp lin {POINTS} {START:g} {STOP:g} 1",
             "let s21 = db(s_2_1)",
@@ -79,6 +82,8 @@ def peak(frequency, gain):
 
 
 def run(corner, folder, schematic=SCHEMATIC):
+    device_path(schematic, M4, "nmos")
+    device_path(schematic, REPLICA, "nmos")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tuning.sp").write_text(deck(corner, schematic))
@@ -97,9 +102,9 @@ def run(corner, folder, schematic=SCHEMATIC):
 
 def designed_ratio(schematic=SCHEMATIC):
     """M4's replica current at BAND high over BAND low by the widths of the two pmos legs."""
-    lna = read_subcircuit(schematic, "lna")
-    low = lna.instance("xmpl4").length_um("w")
-    return (low + lna.instance("xmpl4b").length_um("w")) / low
+    low, high = (device_path(schematic, leg, "pmos") for leg in LEGS)
+    low = instance_at(schematic, TOP, low).length_um("w")
+    return (low + instance_at(schematic, TOP, high).length_um("w")) / low
 
 
 def table(results, designed):
