@@ -46,6 +46,8 @@ Knobs
 
 The knobs of sizing/lna_knobs.toml are below, with the schematic that the studies started from (commit 01e055f) and the chosen points of the corner-aware study (c 289), the typical-only study (t 209) and the fourth attempt (l 177, now in cells/lna.spice). A fingers knob sets ng and a width of 2 um a finger. Lengths, widths and their ranges are in um. Where a replica must follow its device, the knob sets both, with a fixed factor: R1 with xrb1, R12 with xrb12, and the two pmos legs of M4's bias (xmpl4, xmpl4b), whose ratio sets the BAND step. Written lengths are rounded to the 5 nm grid.
 
+R1, R12 and Rf are held as rppd units in parallel and xrzb as four units in series (LNA description, section Schematic split). A knob sets such a resistor as the one that its units stand for, on every unit: r1_l, r12_l and rf_l are the length of each unit, and z_sense_l is xrzb's total length, of which each unit is written a quarter on the grid and read back as the sum. A knob refuses units of unequal size.
+
 ============ ======================== =========== ======= ===== ====== =====
 Knob         Sets                     Range       01e055f c 289 t 209  l 177
 ============ ======================== =========== ======= ===== ====== =====

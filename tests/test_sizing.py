@@ -415,3 +415,166 @@ def test_peak_offset_against_tuning_sweep_at_tt(tmp_path):
         swept = abs(setting.peak_hz - (low + high) / 2) / ((high - low) / 2)
         # the three-point parabola against the 351-point sweep's peak, in half-bands
         assert figures[f"peak_b{band}"] == pytest.approx(swept, abs=0.1)
+
+
+# resistors held as the units that the layout draws
+
+UNITS_TEXT = """* lna
+.subckt lna A B
+xcore A B lna_core
+.ends lna
+.subckt lna_core A B
+xr1_1 s1 VSS VSS rppd w=2u l=0.705u
+xr1_2 s1 VSS VSS rppd w=2u l=0.705u
+xrzb_1 ZS zb1 VSS rppd w=0.5u l=71.03u
+xrzb_2 zb1 zb2 VSS rppd w=0.5u l=71.03u
+xrzb_3 zb2 VSS VSS rppd w=0.5u l=71.03u
+xrb1 sb1 VSS VSS rppd w=1u l=7.7u
+.ends lna_core
+"""
+UNIT_LENGTH = Knob("r1", "float", 0.4, 1.0, (Target("xr1", "l"), Target("xrb1", "l", 10.922)))
+SERIES = Knob("z_sense_l", "float", 150.0, 300.0, (Target("xrzb", "l"),))
+SHARED_WIDTH = Knob("r1_w", "float", 1.0, 8.0, (Target("xr1", "w"),))
+
+
+def test_units_read_as_the_resistor_they_stand_for():
+    # parallel units keep their l; series units add theirs; parallel units add their w
+    assert optimise.start(UNITS_TEXT, UNIT_LENGTH) == pytest.approx(0.705)
+    assert optimise.start(UNITS_TEXT, SERIES) == pytest.approx(213.09)
+    assert optimise.start(UNITS_TEXT, SHARED_WIDTH) == pytest.approx(4.0)
+
+
+def test_apply_sets_every_unit():
+    text = optimise.apply(UNITS_TEXT, (UNIT_LENGTH, SERIES, SHARED_WIDTH), {"r1": 0.8, "z_sense_l": 200.0,
+                                                                            "r1_w": 6.0})
+    assert "xr1_1 s1 VSS VSS rppd w=3u l=0.8u" in text and "xr1_2 s1 VSS VSS rppd w=3u l=0.8u" in text
+    # 200 um over three units is 66.665 um each on the 5 nm grid, 199.995 um in all
+    for unit in ("xrzb_1 ZS zb1", "xrzb_2 zb1 zb2", "xrzb_3 zb2 VSS"):
+        assert f"{unit} VSS rppd w=0.5u l=66.665u" in text
+    # 0.8 * 10.922 = 8.7376 um
+    assert "xrb1 sb1 VSS VSS rppd w=1u l=8.74u" in text
+    assert optimise.start(text, SERIES) == pytest.approx(199.995)
+
+
+@pytest.mark.parametrize("value", [150.013, 213.2, 299.998])
+def test_series_total_reads_back(value):
+    text = optimise.apply(UNITS_TEXT, (SERIES,), {"z_sense_l": value})
+    # each unit is on the grid, so the total is within half a grid step of each unit
+    assert optimise.start(text, SERIES) == pytest.approx(value, abs=3 * optimise.GRID_UM / 2)
+
+
+@pytest.mark.parametrize("value", [150.0123, 213.2119, 299.9977])
+def test_series_unit_tied_to_a_plain_resistor_holds_its_rounding(value):
+    # 213.09 um in all times 0.04 is 8.5236 um, on the grid 8.525 um
+    tied = Knob("z", "float", 150.0, 300.0, (Target("xrzb", "l"), Target("xrb1", "l", 0.04)))
+    start = UNITS_TEXT.replace("xrb1 sb1 VSS VSS rppd w=1u l=7.7u", "xrb1 sb1 VSS VSS rppd w=1u l=8.525u")
+    text = optimise.apply(start, (tied,), {"z": value})
+    assert optimise.start(text, tied) == pytest.approx(value, abs=3 * optimise.GRID_UM / 2)
+
+
+@pytest.mark.parametrize("order", [("0.705u", "0.71u"), ("0.71u", "0.705u")])
+def test_units_of_unequal_size_are_refused(order):
+    text = UNITS_TEXT.replace("xr1_1 s1 VSS VSS rppd w=2u l=0.705u", f"xr1_1 s1 VSS VSS rppd w=2u l={order[0]}")
+    text = text.replace("xr1_2 s1 VSS VSS rppd w=2u l=0.705u", f"xr1_2 s1 VSS VSS rppd w=2u l={order[1]}")
+    with pytest.raises(SizingError, match="the units of xr1 differ in size"):
+        optimise.start(text, UNIT_LENGTH)
+    with pytest.raises(SizingError, match="the units of xr1 differ in size"):
+        optimise.apply(text, (UNIT_LENGTH,), {"r1": 0.8})
+
+
+@pytest.mark.parametrize("text, knob, message", [
+    (UNITS_TEXT.replace("xrzb_2 zb1 zb2", "xrzb_2 zb1 zb7"), SERIES, "neither all in parallel nor one series chain"),
+    (UNITS_TEXT.replace("xrzb_3 ", "xrzb_4 "), SERIES, "not numbered 1 to 3"),
+    (UNITS_TEXT.replace("l=71.03u", "l=71.03e-6"), SERIES, "not written in um"),
+    (UNITS_TEXT.replace("l=71.03u\nxrzb_3", "l=7l.03u\nxrzb_3"), SERIES, "cannot read the length"),
+    (UNITS_TEXT, Knob("n", "int", 1, 4, (Target("xr1", "ng"),)), "a knob sets only w or l, not ng"),
+    (UNITS_TEXT.replace(".ends lna\n", "xr1_3 s1 VSS VSS rppd w=2u l=0.705u\n.ends lna\n"), UNIT_LENGTH,
+     "the units of xr1 lie in subcircuits lna, lna_core"),
+    (UNITS_TEXT.replace("xr1_1 ", "xr9_1 ").replace("xr1_2 ", "xr9_2 "), UNIT_LENGTH, "holds instance xr1 0 times"),
+], ids=["broken_chain", "numbering", "not_in_um", "garbled", "fingers", "two_subcircuits", "missing"])
+def test_bad_units_are_refused(text, knob, message):
+    with pytest.raises(SizingError, match=message):
+        optimise.start(text, knob)
+
+
+def test_lna_knobs_on_units_start_from_the_schematic():
+    study = optimise.load(ROOT / "sizing" / "corners_local.toml")
+    problem = optimise.Lna(study)
+    assert problem.start["r1_l"] == pytest.approx(0.705) and problem.start["rf_l"] == pytest.approx(4.56)
+    assert problem.start["r12_l"] == pytest.approx(2.335)
+    # xrzb is four units in series, so its knob is their total
+    assert problem.start["z_sense_l"] == pytest.approx(4 * 71.03)
+
+
+def written_study(tmp_path, schematic, params):
+    """Settings on a copy of the schematic and a study whose only trial holds params."""
+    import optuna
+    study = optimise.load(ROOT / "sizing" / "corners_local.toml")
+    settings = tmp_path / "study.toml"
+    settings.write_text(
+        f'name = "{study.name}"\nschematic = "{schematic}"\nbench = "{study.bench}"\nlimits = "{study.limits}"\n'
+        f'knobs = "{ROOT / "sizing" / "lna_knobs_local.toml"}"\ncorners = ["tt"]\ntrials = 1\nbatch = 1\nseed = 5\n'
+        "workers = 1\ntimeout = 300\n")
+    folder = tmp_path / "study"
+    folder.mkdir()
+    stored = optimise.open_study(optimise.load(settings), optimise.storage_url(folder))
+    distributions = {knob.name: knob.distribution() for knob in study.knobs}
+    stored.add_trial(optuna.trial.create_trial(params=params, distributions=distributions, value=6.5,
+                                               user_attrs={"objective": 6.5, "violations": {"nf_b1": -1.0},
+                                                           "worst": {"nf_b1_db": 6.5}}))
+    return settings, folder
+
+
+def test_write_puts_the_sizes_on_every_unit(tmp_path, capsys):
+    from slatik.netlist import read_subcircuit, resistor_units
+
+    schematic = tmp_path / "lna.spice"
+    shutil.copy(ROOT / "cells" / "lna.spice", schematic)
+    params = dict(optimise.Lna(optimise.load(ROOT / "sizing" / "corners_local.toml")).start)
+    params.update(r1_l=0.7123, rf_l=4.3, r12_l=2.41, z_sense_l=290.013, m1_fingers=140)
+    settings, folder = written_study(tmp_path, schematic, params)
+    assert optimise.main(["write", str(settings), "--folder", str(folder)]) == 0
+    assert f"into {schematic}" in capsys.readouterr().out
+
+    core = read_subcircuit(schematic, "lna_core")
+    found = {name: resistor_units(core, name) for name in ("xr1", "xr12", "xrf", "xrzb")}
+    assert {name: (units.count, units.width, units.join) for name, units in found.items()} == {
+        "xr1": (4, 2.0, "parallel"), "xr12": (2, 2.0, "parallel"), "xrf": (2, 2.0, "parallel"),
+        "xrzb": (4, 0.5, "series")}
+    assert found["xr1"].length == pytest.approx(0.71) and found["xrf"].length == pytest.approx(4.3)
+    assert found["xr12"].length == pytest.approx(2.41)
+    # 290.013 um over four units is 72.505 um each on the 5 nm grid
+    assert found["xrzb"].length == pytest.approx(72.505) and found["xrzb"].ends == ("ZS", "VSS")
+    assert core.instance("xm1").params == {"w": "280u", "l": "0.2u", "ng": "140"}
+    bias = read_subcircuit(schematic, "lna_bias")
+    assert bias.instance("xrb1").params["l"] == "7.805u"
+    assert read_subcircuit(schematic, "lna") == read_subcircuit(ROOT / "cells" / "lna.spice", "lna")
+
+    # the file reads back as the point that was written, within each knob's grid
+    again = optimise.Lna(optimise.load(settings))
+    for name, value in params.items():
+        assert again.start[name] == pytest.approx(value, abs=4 * optimise.GRID_UM / 2), name
+    assert again.start["z_sense_l"] == pytest.approx(290.02)
+    header = schematic.read_text().splitlines()[1]
+    assert header.startswith("* sizes of ") and " xrzb " in header and "trial 0" in header
+
+
+def test_write_refuses_units_of_unequal_size(tmp_path, capsys):
+    schematic = tmp_path / "lna.spice"
+    text = (ROOT / "cells" / "lna.spice").read_text()
+    assert text.count("xrf_2 s3 Y VSS rppd w=2u l=4.56u") == 1
+    schematic.write_text(text.replace("xrf_2 s3 Y VSS rppd w=2u l=4.56u", "xrf_2 s3 Y VSS rppd w=2u l=4.6u"))
+    params = dict(optimise.Lna(optimise.load(ROOT / "sizing" / "corners_local.toml")).start)
+    settings, folder = written_study(tmp_path, schematic, params)
+    assert optimise.main(["write", str(settings), "--folder", str(folder)]) == 1
+    assert "the units of xrf differ in size" in capsys.readouterr().err
+    assert "l=4.6u" in schematic.read_text()
+
+
+def test_renamed_device_is_refused(tmp_path):
+    # the trial deck reads every saturation margin by its path, so a device off its path fails the study at once
+    schematic = tmp_path / "lna.spice"
+    schematic.write_text((ROOT / "cells" / "lna.spice").read_text().replace("\nxm8 ", "\nxm8r "))
+    study = replace(optimise.load(ROOT / "sizing" / "corners.toml"), schematic=schematic)
+    with pytest.raises(SizingError, match="no instance xcore.xm8 below lna"):
+        optimise.Lna(study)

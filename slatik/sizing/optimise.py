@@ -14,6 +14,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from slatik.check import saturation
+from slatik.netlist import NetlistError, read_text, resistor_units
 from slatik.sizing import runner
 from slatik.sizing.point import PREFIX, PointError, circuit, corners, read_printed
 
@@ -150,6 +151,48 @@ def _instance_line(lines, instance):
     return found[0]
 
 
+@dataclass(frozen=True)
+class Group:
+    """The lines that a target sets: one instance, or every unit of a resistor held as units. A knob sees the
+    units as the one resistor that they stand for, so share is the count where the units divide the target's
+    parameter (l in series, w in parallel) and 1 where each unit carries it whole."""
+    lines: tuple
+    share: int = 1
+
+
+def _subcircuit_of(lines, index):
+    """The name of the .subckt block that holds a line."""
+    for number in range(index, -1, -1):
+        words = lines[number].split()
+        if words and words[0].lower() == ".ends" and number != index:
+            break
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            return words[1]
+    raise SizingError(f"line {index + 1} of the schematic lies in no .subckt")
+
+
+def group(text, instance, param):
+    """The lines of an instance, or of the units instance_1 to instance_N of a resistor, and their share."""
+    lines = text.splitlines()
+    pattern = re.compile(re.escape(instance.lower()) + r"(?:_\d+)?")
+    found = [index for index, line in enumerate(lines) if line.split() and pattern.fullmatch(line.split()[0].lower())]
+    exact = [index for index in found if lines[index].split()[0].lower() == instance.lower()]
+    if found == exact:
+        return Group((_instance_line(lines, instance),))
+    holders = {_subcircuit_of(lines, index) for index in found}
+    if len(holders) != 1:
+        raise SizingError(f"the units of {instance} lie in subcircuits {', '.join(sorted(holders))}")
+    try:
+        units = resistor_units(read_text(text, holders.pop(), "the schematic"), instance)
+    except NetlistError as error:
+        raise SizingError(str(error)) from None
+    if param not in ("w", "l"):
+        raise SizingError(f"{instance} is held as units, of which a knob sets only w or l, not {param}")
+    order = [_instance_line(lines, unit.name) for unit in units.instances]
+    divided = (param == "l" and units.join == "series") or (param == "w" and units.join == "parallel")
+    return Group(tuple(order), units.count if divided else 1)
+
+
 def read_param(text, instance, param):
     lines = text.splitlines()
     line = lines[_instance_line(lines, instance)]
@@ -170,14 +213,26 @@ def _number(text, param):
     return float(match.group(1))
 
 
+def read_target(text, target):
+    """A target's value in the schematic and the grid of it: a resistor held as units reads as the one that
+    they stand for, so that l of four units in series is the sum of theirs."""
+    found = group(text, target.instance, target.param)
+    lines = text.splitlines()
+    values = [_number(read_param(text, lines[index].split()[0], target.param), target.param) for index in found.lines]
+    if len(set(values)) != 1:
+        raise SizingError(f"the units of {target.instance} differ in {target.param}")
+    return values[0] * found.share, found.share
+
+
 def start(text, knob):
     """The knob's value in the schematic, from its first target. Every other target must agree with it within
     0.1 % and the rounding of both to the grid."""
-    read = [_number(read_param(text, target.instance, target.param), target.param) for target in knob.targets]
-    first = read[0] / knob.targets[0].factor
-    for target, value in zip(knob.targets, read):
+    read = [read_target(text, target) for target in knob.targets]
+    first = read[0][0] / knob.targets[0].factor
+    for target, (value, share) in zip(knob.targets, read):
         expected = first * target.factor
-        grid = 0 if target.param == "ng" else GRID_UM * (1 + target.factor / knob.targets[0].factor) / 2
+        grid = 0 if target.param == "ng" else \
+            GRID_UM * (share + read[0][1] * target.factor / knob.targets[0].factor) / 2
         if abs(value - expected) > 1e-3 * abs(expected) + grid:
             raise SizingError(f"knob {knob.name}: {target.instance} {target.param} gives {value / target.factor:g}, "
                               f"its first target {first:g}")
@@ -188,30 +243,33 @@ def start(text, knob):
     return first
 
 
-def written(value, target):
+def written(value, target, share=1):
+    """The text of a target's parameter at the knob's value, on each of share units that divide it."""
     if target.param == "ng":
         return str(int(round(value * target.factor)))
-    length = round(value * target.factor / GRID_UM) * GRID_UM
+    length = round(value * target.factor / share / GRID_UM) * GRID_UM
     if length <= 0:
         raise SizingError(f"{target.instance} {target.param} would be {length:g} um")
     return f"{length:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def apply(text, knobs, values):
-    """The schematic with each knob's targets set; a knob at its schematic value keeps the text as written."""
+    """The schematic with each knob's targets set, on every unit of a resistor held as units; a knob at its
+    schematic value keeps the text as written."""
     lines = text.splitlines()
     for knob in knobs:
         value = values[knob.name]
         keep = value == start(text, knob)
         for target in knob.targets:
-            index = _instance_line(lines, target.instance)
+            found = group(text, target.instance, target.param)
             if keep:
                 continue
-            line, count = re.subn(rf"(\s{re.escape(target.param)}=)\S+", lambda match: match.group(1)
-                                  + written(value, target), lines[index], flags=re.IGNORECASE)
-            if count != 1:
-                raise SizingError(f"instance {target.instance} has {count} {target.param}")
-            lines[index] = line
+            for index in found.lines:
+                line, count = re.subn(rf"(\s{re.escape(target.param)}=)\S+", lambda match: match.group(1)
+                                      + written(value, target, found.share), lines[index], flags=re.IGNORECASE)
+                if count != 1:
+                    raise SizingError(f"instance {lines[index].split()[0]} has {count} {target.param}")
+                lines[index] = line
     return "\n".join(lines) + "\n"
 
 
@@ -397,6 +455,10 @@ class Lna:
             raise SizingError(f"no schematic {settings.schematic}")
         if not settings.bench.is_file():
             raise SizingError(f"no bench {settings.bench}")
+        try:
+            saturation.verify(settings.schematic)
+        except PointError as error:
+            raise SizingError(str(error)) from None
         self.text = settings.schematic.read_text()
         self.start = {knob.name: start(self.text, knob) for knob in settings.knobs}
 
