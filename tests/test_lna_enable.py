@@ -27,8 +27,8 @@ def mim(instance):
 
 
 def timer(cell, capacitor, sink, vdd=1.2):
-    """The hand calculation of a fast-start timer: its pmos gate capacitor discharged from VDD to VDD / 2 by its NREF sink, in s;
-    both are paths below lna."""
+    """The hand calculation of a fast-start timer, in s: its pmos gate capacitor discharged from VDD to VDD / 2 by
+    its NREF sink, both given as paths below lna."""
     gate = instance_at(cell, "lna", capacitor)
     capacitance = OXIDE * gate.length_um("w") * gate.length_um("l")
     leg = instance_at(cell, "lna", sink)

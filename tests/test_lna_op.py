@@ -98,7 +98,8 @@ def test_device_that_is_not_found_fails(tmp_path):
 def test_node_that_is_not_found_fails(tmp_path):
     folder = tmp_path / "lna_op"
     folder.mkdir()
-    deck = (ROOT / "benches" / "lna_op.sp").read_text().replace("../../cells/lna.spice", str(ROOT / "cells" / "lna.spice"))
+    deck = (ROOT / "benches" / "lna_op.sp").read_text()
+    deck = deck.replace("../../cells/lna.spice", str(ROOT / "cells" / "lna.spice"))
     assert "let y_v = v(xdut.xcore.y)" in deck
     (folder / "lna_op.sp").write_text(deck.replace("let y_v = v(xdut.xcore.y)", "let y_v = v(xdut.y)"))
     with pytest.raises(NgspiceError, match="v\\(xdut.y\\)"):
