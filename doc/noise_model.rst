@@ -111,7 +111,7 @@ load at 85 C                                    F = 1 + 4 (50/500)(358.15/290) =
 Operating point from ngspice
 ----------------------------
 
-``slatik.sizing.point`` runs the noise bench's own circuit (benches/lna_noise.sp without its control block) at a locked corner and BAND setting, with the corner's libraries, temperature and VDD read from signoff/lna.limits.toml. Its control block prints every value the model takes and runs .noise over the band's three frequencies with the noise of each part, written as an ascii raw file. Each device's drain noise is the model's sid plus 4 k T rg gm^2 of its gate resistance and sfl / f of flicker noise, which is what ngspice gives for the device alone with its terminals held. Each resistor's value is its r_dc, which includes both heads and is its small-signal resistance as well. ``make noise-table`` runs tt and ss_hot_low at both settings and prints the figures and the table below.
+``slatik.sizing.point`` runs the noise bench's own circuit (benches/lna_noise.sp without its control block) at a locked corner and BAND setting, with the corner's libraries, temperature and VDD read from signoff/lna.limits.toml. Its control block prints every value the model takes and runs .noise over the band's three frequencies with the noise of each part, written as an ascii raw file. Each device's drain noise is the model's sid plus 4 k T rg gm^2 of its gate resistance and sfl / f of flicker noise, which is what ngspice gives for the device alone with its terminals held. Each resistor's value is its r_dc, which includes both heads and is its small-signal resistance as well. R1, R12 and Rf are held as rppd units in parallel, so each is read as its units joined, and the noise of every unit counts as the resistor's. Every part is read by its path below lna (xcore.xm2 for M2), which is looked up in the schematic before ngspice runs, and a part that is not found there, or whose noise the record does not hold, fails the run. ``make noise-table`` runs tt and ss_hot_low at both settings and prints the figures and the table below.
 
 The reader fails when a value is printed other than once or is not a finite number, a device does not conduct, the raw file lacks its counts, variable list or Values section or holds a value that is not a number, the record lacks the source resistor's noise, or ngspice reports an error.
 
@@ -171,7 +171,7 @@ M12 reads 11 to 12 % high in the model, while R12 agrees within 1 %. The sources
 Rf and the noise-cancelling branch
 ----------------------------------
 
-The second part of study:noise_contributions runs the noise bench with two copies of the schematic beside the schematic as drawn. In the first, Rf (xrf) is shorted, so M3's source is on Y. In the second, the noise-cancelling branch into Z is removed (xc10, xr10, xmf10, xmf10p, M10 and M11), and VB10's replica stays. The servo then lowers M6's current by M11's share, which holds Z's DC level. ``make noise-contributions`` writes the three netlists into its run folder and runs each through the noise bench's circuit and the sp bench's circuit at tt and ss_hot_low and at both BAND settings, with the corner's libraries, temperature and VDD as the noise model's decks take them. NF is the greatest over the band, S21 the least and S11 the greatest, as the benches take them. The figures below were printed by ``make noise-contributions`` on cells/lna.spice of commit 01e055f. The schematic as drawn, written out the same way as the copies, gives the noise and sp benches' figures above to 0.001 dB. ``tests/test_noise_contributions.py`` checks the copies, the decks and the rule on Z below.
+The second part of study:noise_contributions runs the noise bench with two copies of the schematic beside the schematic as drawn. In the first, Rf (both units of xrf) is shorted, so M3's source is on Y. In the second, the noise-cancelling branch into Z is removed (xc10, xr10, xmf10, xmf10p, M10 and M11), and VB10's replica stays. Each copy writes lna_core anew and keeps lna and lna_bias as drawn. The servo then lowers M6's current by M11's share, which holds Z's DC level. ``make noise-contributions`` writes the three netlists into its run folder and runs each through the noise bench's circuit and the sp bench's circuit at tt and ss_hot_low and at both BAND settings, with the corner's libraries, temperature and VDD as the noise model's decks take them. NF is the greatest over the band, S21 the least and S11 the greatest, as the benches take them. The figures below were printed by ``make noise-contributions`` on cells/lna.spice of commit 01e055f. The schematic as drawn, written out the same way as the copies, gives the noise and sp benches' figures above to 0.001 dB. ``tests/test_noise_contributions.py`` checks the copies, the decks and the rule on Z below.
 
 ========== ==== ============= ============= ================== ============== ============== =================== ============== ============== ===================
 Corner     Band NF (dB) as is NF (dB) no Rf NF (dB) no M10/M11 S21 (dB) as is S21 (dB) no Rf S21 (dB) no M10/M11 S11 (dB) as is S11 (dB) no Rf S11 (dB) no M10/M11
