@@ -219,3 +219,34 @@ def net_at(path, top, dotted):
             raise NetlistError(f"{path}: {instance.name} joins {len(instance.nodes)} nets to the "
                                f"{len(ports)} ports of {holder.name}")
         net = instance.nodes[position]
+
+
+def capacitor_units(subcircuit, name):
+    """The MIM units of capacitor `name` in a subcircuit, one instance NAME or NAME_1 to NAME_N, all of one
+    size and in parallel, plates in the same order."""
+    pattern = re.compile(re.escape(name.lower()) + r"(?:_(\d+))?")
+    found = sorted((int(match.group(1) or 0), instance) for instance in subcircuit.instances
+                   if (match := pattern.fullmatch(instance.name.lower())))
+    if not found:
+        raise NetlistError(f"subcircuit {subcircuit.name} has no capacitor {name} or units {name}_1 ...")
+    numbers = [number for number, _ in found]
+    if len(found) > 1 and numbers != list(range(1, len(found) + 1)):
+        raise NetlistError(f"the units of {name} in {subcircuit.name} are not numbered 1 to {len(found)}")
+    instances = [instance for _, instance in found]
+    if {instance.model.lower() for instance in instances} != {"cap_cmim"}:
+        raise NetlistError(f"the units of {name} are not all cap_cmim")
+    if len({(instance.length_um("w"), instance.length_um("l")) for instance in instances}) != 1:
+        raise NetlistError(f"the units of {name} differ in size")
+    if len({tuple(instance.nodes) for instance in instances}) != 1:
+        raise NetlistError(f"the units of {name} are not all in parallel with their plates alike")
+    return instances
+
+
+def capacitor_units_at(path, top, dotted):
+    """The paths of the MIM units of a capacitor at a dotted path below top."""
+    where, _, name = dotted.rpartition(".")
+    try:
+        instances = capacitor_units(subcircuit_at(path, top, where), name)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: no capacitor {dotted} below {top}: {error}") from None
+    return [f"{where}.{instance.name}" if where else instance.name for instance in instances]

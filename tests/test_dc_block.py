@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from slatik.netlist import instance_at
+from slatik.netlist import capacitor_units, subcircuit_at
 from tests.figures import ROOT
 from tests.test_noise_model import run_ngspice
 
@@ -12,13 +12,11 @@ DECK = ROOT / "tests" / "cases" / "dc_block.sp"
 
 @pytest.mark.parametrize("block", ["xcin", "xcout"])
 def test_deck_sizes_as_schematic(block):
-    instance = instance_at(ROOT / "cells" / "lna.spice", "lna", f"xcore.{block}")
-    match = re.search(r"^xc \S+ \S+ cap_cmim w=(\S+) l=(\S+)\s*$", DECK.read_text(), re.MULTILINE)
-    assert match, "dc_block.sp has no cap_cmim xc with w and l"
-    assert instance.model == "cap_cmim"
-    assert instance.params["w"] == match.group(1)
-    assert instance.params["l"] == match.group(2)
+    units = capacitor_units(subcircuit_at(ROOT / "cells" / "lna.spice", "lna", "xcore"), block)
+    found = re.findall(r"^xc_\d+ \S+ \S+ cap_cmim w=(\S+) l=(\S+)\s*$", DECK.read_text(), re.MULTILINE)
+    assert found, "dc_block.sp has no cap_cmim units xc_N with w and l"
+    assert [(unit.params["w"], unit.params["l"]) for unit in units] == found
 
 
 def test_block_value(tmp_path):
-    assert run_ngspice(DECK, tmp_path, ["c_pf"])["c_pf"] == pytest.approx(8.79, abs=0.005)
+    assert run_ngspice(DECK, tmp_path, ["c_pf"])["c_pf"] == pytest.approx(8.80, abs=0.005)

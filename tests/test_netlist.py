@@ -166,3 +166,19 @@ def test_net_as_ngspice_names_it(path, name):
 def test_net_that_is_not_found_fails(path, message):
     with pytest.raises(NetlistError, match=message):
         net_at(UNITS, "top", path)
+
+
+def test_capacitor_units(tmp_path):
+    from slatik.netlist import capacitor_units, read_text
+    good = read_text(".subckt c A B\nxc_1 A B cap_cmim w=5u l=5u\nxc_2 A B cap_cmim w=5u l=5u\n.ends c\n", "c")
+    assert [unit.name for unit in capacitor_units(good, "xc")] == ["xc_1", "xc_2"]
+    single = read_text(".subckt c A B\nxc A B cap_cmim w=5u l=5u\n.ends c\n", "c")
+    assert len(capacitor_units(single, "xc")) == 1
+    for text, reason in (("xc_1 A B cap_cmim w=5u l=5u\nxc_2 A B cap_cmim w=6u l=5u", "differ in size"),
+                         ("xc_1 A B cap_cmim w=5u l=5u\nxc_2 B A cap_cmim w=5u l=5u", "in parallel"),
+                         ("xc_1 A B cap_cmim w=5u l=5u\nxc_3 A B cap_cmim w=5u l=5u", "numbered"),
+                         ("xc_1 A B rppd w=5u l=5u", "cap_cmim"),
+                         ("xd A B cap_cmim w=5u l=5u", "no capacitor")):
+        subcircuit = read_text(f".subckt c A B\n{text}\n.ends c\n", "c")
+        with pytest.raises(NetlistError, match=reason):
+            capacitor_units(subcircuit, "xc")

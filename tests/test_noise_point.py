@@ -245,7 +245,7 @@ def renamed(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("\nxm4 ", "\nxm4r ", "no instance xcore.xm4 below lna"),
     ("\nxrf_2 ", "\nxrf_3 ", "the units of xrf in lna_core are not numbered 1 to 2"),
-    ("\nxcd2 ", "\nxcd2r ", "no instance xcore.xcd2 below lna"),
+    ("\nxcd2 ", "\nxcd2r ", "no capacitor xcore.xcd2 below lna"),
     ("\nxms11 s6 ENB VDD VDD sg13_lv_pmos", "\nxms11 s6 ENB VDD VSS sg13_lv_nmos", "is sg13_lv_nmos, not sg13_lv_pmos"),
 ], ids=["device", "unit", "capacitor", "kind"])
 def test_part_that_is_not_found_fails_before_ngspice(tmp_path, old, new, message):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from slatik.netlist import NetlistError, instance_at, units_at
+from slatik.netlist import NetlistError, capacitor_units_at, instance_at, units_at
 from slatik.ngspice import NgspiceError, batch
 from slatik.sizing.noise import BOLTZMANN, T0, Device, Line, Lna, decibels
 from slatik.table import simple
@@ -134,8 +134,13 @@ def control(schematic=SCHEMATIC, prefix=PREFIX):
     capacitors = dict(CAPACITORS)
     capacitors.update({f"line_{name}": capacitor for name, (_, capacitor) in LINES.items()})
     for name, path in capacitors.items():
-        element_path(schematic, path, "cap_cmim")
-        lines.append(f"let {name}_farad = @c.{prefix}{path}.c1[capacitance]")
+        # a MIM held as parallel units counts as their sum
+        try:
+            units = capacitor_units_at(schematic, TOP, path)
+        except NetlistError as error:
+            raise PointError(str(error)) from None
+        total = " + ".join(f"@c.{prefix}{unit}.c1[capacitance]" for unit in units)
+        lines.append(f"let {name}_farad = {total}")
         lines.append(f"print {name}_farad")
     return lines
 

@@ -1,7 +1,8 @@
-* dc_block: capacitance of the LNA's DC blocks (xcin, xcout) alone at cap_typ
+* dc_block: capacitance of the LNA's DC blocks (xcin, xcout), each two MIM units in parallel, at cap_typ
 
 .lib cornerCAP.lib cap_typ
-xc top 0 cap_cmim w=76.5u l=76.5u
+xc_1 top 0 cap_cmim w=38.25u l=76.5u
+xc_2 top 0 cap_cmim w=38.25u l=76.5u
 vt top 0 dc 0.6 ac 1
 
 .control
