@@ -142,7 +142,7 @@ The same reading showed no fault in the stability boundary for three equal secti
 Review of the change after the first schematic
 ----------------------------------------------
 
-The change that splits the schematic into lna_core and lna_bias, holds the low-value resistors as the units the layout draws, ends the fast start on the loop's own state and measures the bench cost on the first extracted cell was read against the specification and slatik architecture alone. Five faults hold. The table gives each, with its fix and the test or run that covers it. CR4 is covered by this release; CR1, CR2, CR3 and CR5 by the layout issue after the corner optimiser.
+The change that splits the schematic into lna_core and lna_bias, holds the low-value resistors as the units the layout draws, ends the fast start on the loop's own state and measures the bench cost on the first extracted cell was read against the specification and slatik architecture alone. Five faults hold. The table gives each, with its fix and the test or run that covers it. CR4 was covered first; CR1, CR2, CR3 and CR5 are covered since lna_core was drawn, by the tests and runs that the table names.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The change that splits the schematic into lna_core and lna_bias, holds the low-v
      - high
      - Once lna is split, the operating-point deck and every own check that reads a path under xdut (the saturation margin, the loop-margin breaks, the noise model's operating point, ``make lna-op``) reads a device or node that no longer exists, and may read nothing or something else without failing.
      - The split keeps every own figure, and a path that is not found fails the check.
-     - The layout issue, with before-and-after runs of lna-op, the saturation margin, the loop margin and the noise model's comparison, and a test of a missing path. Today the loop-margin check fails on a missing subcircuit, instance or pin (tests/test_loop_margin.py), and the noise model's deck fails on ngspice's error for a missing device (slatik/sizing/point.py).
+     - Every own check reads devices and nets by their path below lna and looks each up in the schematic before ngspice runs. A renamed or moved device, a net that is not there or a device of another kind fails in tests/test_saturation.py, tests/test_loop_margin.py, tests/test_noise_point.py, tests/test_noise_contributions.py, tests/test_tuning.py, tests/test_lna_op.py and tests/test_sizing.py. The before-and-after runs of ``signoff run``, ``make lna-op``, ``make saturation-margin``, ``make loop-margin`` and ``make noise-table`` on commits 0c9e1b9 and f916b7a are in the LNA description, section Schematic split, with the cause of every move past print precision.
    * - CR2
      - medium
      - With the servo in lna_bias, Z runs about 100 um to the sense divider. At about 0.1 fF/um that adds 10 fF to Z, a few percent of its capacitance, and lowers the band by about 2 %, where band 2's peak has little room.
@@ -167,7 +167,7 @@ The change that splits the schematic into lna_core and lna_bias, holds the low-v
      - high
      - The sizing tool writes Rf as one rppd. Drawn as four series units it gains a contact head a unit, about 15 % more resistance after extraction, while LVS merges the units and passes. gm3' falls and S11 at BAND high moves out; R1 and R12 likewise.
      - The schematic holds R1, R12 and Rf as the units that the layout draws (count, w, l and join), and the sizing tool writes them in that form.
-     - The layout issue: LVS with sizes, and the extracted Rf against the schematic's.
+     - cells/lna.spice holds R1, R12 and Rf as two or four parallel units of w = 2 um since commit 788dc5b, read by ``slatik.netlist.resistor_units`` (tests/test_netlist.py), written in that form by the sizing tool (tests/test_sizing.py) and drawn unit for unit by layout/lna.py (tests/test_lna_layout.py redraws Rf at a new unit length). LVS of lna_core passes in ``signoff run signoff/lna.toml``, and ``signoff extract`` gives Rf's two units as rppd of w = 2 um and l = 4.56 um, as in the schematic, so the units gain no contact head; the wiring at their ends is extracted apart.
    * - CR4
      - high
      - A fast start that ends on the loop's state may never end (the servo at its limit at a slow corner, an offset beyond the window) and hold the gyrator open, so that the output settles to a low steady tone and t_en reads short and passes. A window detector also fires as Z first crosses its target mid-slew and releases the loop into ringing.
