@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .geometry import Canvas, snap_down, snap_up
+from .geometry import Canvas, pins_of, snap_down, snap_up
 from .kit import KitError, ParameterError, load
 from .rules import rules_of
 
@@ -142,11 +142,7 @@ class Placed:
         self._shapes = {}
 
     def terminals_of(self, net, layer=None):
-        found = [pin for pin in self.pins if pin.net == net and (layer is None or pin.layer == layer)]
-        if not found:
-            where = f" on {layer}" if layer else ""
-            raise KeyError(f"{self.name} has no terminal {net}{where}")
-        return found
+        return pins_of(self.pins, net, layer, self.name)
 
     def terminal(self, net, layer=None):
         return self.terminals_of(net, layer)[0]
@@ -382,14 +378,19 @@ class Block:
             except RouteError as error:
                 failure = error
                 continue
-            trial = Route(terminal.net)
-            if terminal.layer != layer:
-                self.stack(terminal.net, cut, terminal.layer, layer, trial)
+            trial = self._land(terminal, cut, layer)
             if route is not None:
                 route.arrays.extend(trial.arrays)
             return cut
         raise RouteError(f"no place on {terminal.net}'s {terminal.layer} terminal at {box.to_dtype(0.001)} "
                          f"takes a landing on {layer}: {failure}")
+
+    def _land(self, terminal, cut, layer):
+        """The stack from a terminal up to `layer` over a place that passed its trial, as a Route."""
+        trial = Route(terminal.net)
+        if terminal.layer != layer:
+            self.stack(terminal.net, cut, terminal.layer, layer, trial)
+        return trial
 
     def _trial(self, net, box, lower, upper):
         """The checks that stack() would make, without drawing."""
@@ -540,9 +541,7 @@ class Block:
             except RouteError as error:
                 failure = error
                 continue
-            trial = Route(terminal.net)
-            if terminal.layer != layer:
-                self.stack(terminal.net, cut, terminal.layer, layer, trial)
+            trial = self._land(terminal, cut, layer)
             for level, piece in pieces:
                 self.wire(terminal.net, level, piece, check=False)
                 trial.wires.append((level, piece, "y"))

@@ -45,6 +45,15 @@ class Ring:
         return Ring(self.kind, self.net, self.inner.transformed(trans), self.outer.transformed(trans))
 
 
+def pins_of(pins, net, layer, owner):
+    """The terminals of a net, on one layer if given; none is a KeyError naming the owner."""
+    found = [pin for pin in pins if pin.net == net and (layer is None or pin.layer == layer)]
+    if not found:
+        where = f" on {layer}" if layer else ""
+        raise KeyError(f"{owner} has no terminal {net}{where}")
+    return found
+
+
 @dataclass
 class Drawn:
     """A primitive's cell, the terminals that a caller may route to, its ring and its outline.
@@ -74,11 +83,7 @@ class Drawn:
         return list(dict.fromkeys(pin.net for pin in self.pins))
 
     def terminals_of(self, net, layer=None):
-        found = [pin for pin in self.pins if pin.net == net and (layer is None or pin.layer == layer)]
-        if not found:
-            where = f" on {layer}" if layer else ""
-            raise KeyError(f"cell {self.cell.name} has no terminal {net}{where}")
-        return found
+        return pins_of(self.pins, net, layer, f"cell {self.cell.name}")
 
     def terminal(self, net, layer=None):
         return self.terminals_of(net, layer)[0]
