@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from slatik.feed import feed_resistance
+from slatik.parasitics import wiring_capacitance
 from tests.figures import ROOT, draw_catalogue, load_module, new_layout, parse_figures, simulate
 
 CONFIG = "tests/cases/pair_rf.toml"
@@ -30,34 +31,6 @@ def read_itf(path):
         if name not in values:
             raise ValueError(f"{path} gives no resistance for {name}")
     return values
-
-
-def wiring_capacitance(netlist, nets):
-    """Extracted capacitance from each of the nets' pieces to every other net, in fF."""
-    if not netlist.is_file():
-        raise FileNotFoundError(f"no extracted netlist {netlist}")
-    totals = {net: 0.0 for net in nets}
-    read = 0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("C"):
-            continue
-        if len(words) < 4:
-            raise ValueError(f"cannot read capacitor line {line!r}")
-        first, second = (word.split("__")[0] for word in words[1:3])
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise ValueError(f"cannot read capacitor line {line!r}") from None
-        read += 1
-        if first == second:
-            continue
-        for own in (first, second):
-            if own in totals:
-                totals[own] += value * 1e15
-    if not read:
-        raise ValueError(f"{netlist} holds no capacitor")
-    return totals
 
 
 def draw(variant):
