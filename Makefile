@@ -9,7 +9,7 @@ SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
 .PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op \
 	noise-table noise-contributions lna-tune sizing sizing-smoke \
-	sizing-attempts studies
+	sizing-attempts studies layout-study
 
 all: layout netlist signoff
 
@@ -125,3 +125,16 @@ studies:
 	    > build/sizing/$$study.report || exit 1; \
 	  cat build/sizing/$$study.report; \
 	done
+
+# lna_core drawn and extracted in the LNA's benches beside the schematic, with the variants that find what moves a
+# figure, its capacitance at X, Y and Z and its area, for doc/lna.rst; run outside CI. A finished run of the same deck
+# and cells is kept, but Magic may number the extracted pieces differently from one extraction to the next, and then
+# every extracted run is repeated
+LAYOUT_VARIANTS := lump:X lump:Y lump:Z lump:X,Y,Z lump:all noc nor
+
+layout-study: | $(PYTHON)
+	$(PYTHON) layout/lna.py
+	signoff extract signoff/lna.toml lna_core
+	$(PYTHON) -m slatik.bench.extracted --variants $(LAYOUT_VARIANTS)
+	$(PYTHON) -m slatik.layout_study capacitance
+	$(PYTHON) -m slatik.layout_study area

@@ -183,7 +183,8 @@ def make_run(folder, bench, corner, variant, log, time=report()):
 def test_tables_from_runs(tmp_path):
     make_run(tmp_path, "sp", "tt", "schematic", "s21_b1_db = 14.2\n", report(wall="0:01.50", memory="102400"))
     make_run(tmp_path, "sp", "tt", "extracted", "s21_b1_db = 11.9\n", report(wall="0:45.00", memory="409600"))
-    figures = extracted.figure_table(tmp_path, [("sp", "tt")])
+    figures, failures = extracted.figure_table(tmp_path, [("sp", "tt")])
+    assert not failures
     assert "14.2" in figures and "11.9" in figures and "-2.3" in figures and "s21_b1 missed" in figures
     usage = extracted.usage_table(tmp_path, [("sp", "tt")])
     assert "1.5" in usage and "45.0" in usage and " 30 " in usage and "400" in usage
@@ -192,17 +193,19 @@ def test_tables_from_runs(tmp_path):
 def test_tables_refuse_unlike_runs(tmp_path):
     make_run(tmp_path, "sp", "tt", "schematic", "s21_b1_db = 14.2\ns11_b1_db = -13\n")
     make_run(tmp_path, "sp", "tt", "extracted", "s21_b1_db = 11.9\n")
-    with pytest.raises(StudyError, match="prints"):
-        extracted.figure_table(tmp_path, [("sp", "tt")])
+    table, failures = extracted.figure_table(tmp_path, [("sp", "tt")])
+    assert failures == ["sp at tt: the variants print different figures"]
+    assert "(failed)" in table and "11.9" not in table
 
 
 def test_tables_refuse_failed_or_missing_runs(tmp_path):
     make_run(tmp_path, "sp", "tt", "schematic", "s21_b1_db = 14.2\n")
     make_run(tmp_path, "sp", "tt", "extracted", "Error: no such vector s_2_1\ns21_b1_db = 11.9\n")
-    with pytest.raises(StudyError, match="ngspice failed"):
-        extracted.figure_table(tmp_path, [("sp", "tt")])
-    with pytest.raises(StudyError, match="has not run"):
-        extracted.figure_table(tmp_path, [("sp", "ss_hot_low")])
+    table, failures = extracted.figure_table(tmp_path, [("sp", "tt")])
+    assert len(failures) == 1 and "ngspice failed: Error: no such vector" in failures[0]
+    assert "(failed)" in table
+    _, failures = extracted.figure_table(tmp_path, [("sp", "ss_hot_low")])
+    assert len(failures) == 2 and all("has not run" in failure for failure in failures)
     (tmp_path / "sp" / "tt" / "schematic" / "time.log").unlink()
     with pytest.raises(StudyError, match="no time log"):
         extracted.usage_table(tmp_path, [("sp", "tt")])
@@ -321,3 +324,22 @@ def test_finished_runs_kept(tmp_path):
     (run / "time.log").write_text("")
     assert not extracted.finished(run, "deck", "cells")
     assert not extracted.finished(tmp_path / "none", "deck", "cells")
+
+
+def test_post_figures_alone(tmp_path):
+    run = make_run(tmp_path, "kick", "tt", "extracted", "No. of Data Rows : 5054\n")
+    (run / "post.log").write_text("ring_db = -98.3\nexit = 0\n")
+    assert extracted.figures_of(run) == {"ring_db": -98.3}
+    (run / "post.log").write_text("exit = 0\n")
+    with pytest.raises(StudyError, match="prints no figure"):
+        extracted.figures_of(run)
+
+
+def test_report_fails_on_a_failed_run(tmp_path, capsys):
+    make_run(tmp_path, "sp", "tt", "schematic", "s21_b1_db = 14.2\n")
+    make_run(tmp_path, "sp", "tt", "extracted", "Error: singular matrix\n")
+    assert extracted.main(["--report", "--folder", str(tmp_path), "--cases", "sp:tt"]) == 1
+    captured = capsys.readouterr()
+    assert "(failed)" in captured.out and "singular matrix" in captured.err
+    (tmp_path / "sp" / "tt" / "extracted" / "run.log").write_text("s21_b1_db = 11.9\n")
+    assert extracted.main(["--report", "--folder", str(tmp_path), "--cases", "sp:tt"]) == 0

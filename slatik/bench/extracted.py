@@ -29,7 +29,7 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 CELL = "lna_core"
 CASES = (("sp", "tt"), ("sp", "ss_hot_low"), ("noise", "tt"), ("noise", "ss_hot_low"), ("peak", "tt"),
-         ("peak", "ss_hot_low"), ("enable", "tt"), ("kick", "tt"))
+         ("peak", "ss_hot_low"), ("supply", "tt"), ("enable", "tt"), ("kick", "tt"), ("p1db", "tt"))
 VARIANTS = ("schematic", "extracted")
 # the further variants run on the small-signal benches only
 VARIANT_BENCHES = ("sp", "noise", "peak")
@@ -199,9 +199,9 @@ def peak_deck(deck):
 
 # reading
 
-def read_figures(text, source="output"):
+def read_figures(text, source="output", required=True):
     """{name: value} of every 'name = number' line, the last of each; a name printed with a value that
-    is not a finite number fails, and so does an output with no figure."""
+    is not a finite number fails, and so does an output with no figure where one is required."""
     found = {}
     for line in text.splitlines():
         match = _FIGURE.match(line)
@@ -215,7 +215,7 @@ def read_figures(text, source="output"):
         if not math.isfinite(value):
             raise StudyError(f"{source}: {name} is {word}")
         found[name] = value
-    if not found:
+    if required and not found:
         raise StudyError(f"{source} prints no figure")
     return found
 
@@ -368,8 +368,8 @@ def run_one(run, post):
 def run_all(runs, jobs):
     posts = bench_posts()
     # the longest first, so that the two workers finish together
-    slow = {"kick": 0, "enable": 1}
-    runs = sorted(runs, key=lambda run: (run.name != "extracted", slow.get(run.parent.parent.name, 2)))
+    slow = {"p1db": 0, "enable": 1, "kick": 2}
+    runs = sorted(runs, key=lambda run: (run.name != "extracted", slow.get(run.parent.parent.name, 3)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda run: run_one(run, posts.get(run.parent.parent.name, "")), runs))
 
@@ -389,9 +389,10 @@ def figures_of(run):
             frequency, gain = read_peak(run / f"peak_b{band}.txt")
             found[f"peak_b{band}_ghz"], found[f"peak_b{band}_db"] = frequency, gain
         return found
-    found = read_figures(text, str(log))
     post = run / "post.log"
-    if bench_posts().get(run.parent.parent.name):
+    has_post = bool(bench_posts().get(run.parent.parent.name))
+    found = read_figures(text, str(log), required=not has_post)
+    if has_post:
         if not post.is_file():
             raise StudyError(f"{run}: the post script has not run")
         text = post.read_text()
@@ -436,22 +437,32 @@ def number(value):
 
 
 def figure_table(folder, cases, variants=VARIANTS):
-    """Rows of bench, corner, figure, each variant's value, the change and the rows that judge it."""
+    """Rows of bench, corner, figure, each variant's value, the change and the rows that judge it, and the
+    failures: a case whose run failed, or whose variants print different figures, gives a row that says so
+    and its reason."""
     folder = Path(folder)
     judged = limits()
-    rows = []
+    rows, failures = [], []
     for bench, corner in cases:
-        found = {variant: figures_of(folder / bench / corner / variant) for variant in variants}
-        first = found[variants[0]]
-        for variant in variants[1:]:
-            if set(found[variant]) != set(first):
-                raise StudyError(f"{bench} at {corner}: {variant} prints "
-                                 f"{sorted(set(found[variant]) ^ set(first))} where the other does not")
-        for name in first:
+        found, failed = {}, {}
+        for variant in variants:
+            try:
+                found[variant] = figures_of(folder / bench / corner / variant)
+            except StudyError as error:
+                failed[variant] = str(error)
+        names = {tuple(sorted(figures)) for figures in found.values()}
+        if not failed and len(names) > 1:
+            failed = {variant: f"{bench} at {corner}: the variants print different figures" for variant in variants}
+        if failed:
+            rows.append([bench, corner, "(failed)", *("failed" if variant in failed else "" for variant in variants),
+                         "", ""])
+            failures += list(dict.fromkeys(failed.values()))
+            continue
+        for name in found[variants[0]]:
             values = [found[variant][name] for variant in variants]
             rows.append([bench, corner, name, *map(number, values), f"{values[-1] - values[0]:+.3g}",
                          verdict(values[-1], judged.get(name, []))])
-    return simple(["bench", "corner", "figure", *variants, "change", "rows on the last"], rows)
+    return simple(["bench", "corner", "figure", *variants, "change", "rows on the last"], rows), failures
 
 
 def usage_table(folder, cases, variants=VARIANTS):
@@ -471,7 +482,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slatik.bench.extracted", description=__doc__.split("\n")[0])
     parser.add_argument("--folder", default=str(ROOT / "build" / "layout_study"))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
-    parser.add_argument("--cases", nargs="+", metavar="BENCH:CORNER", help="default: the study's eight")
+    parser.add_argument("--cases", nargs="+", metavar="BENCH:CORNER", help="default: the study's ten")
     parser.add_argument("--variants", nargs="*", default=[], metavar="VARIANT",
                         help="further variants of the sp, noise and peak cases: lump:NET[,NET] or lump:all "
                              "(the schematic with that extracted capacitance), noc[:NET] (the extracted netlist "
@@ -496,14 +507,21 @@ def main(argv=None):
         if not args.report:
             runs = prepare(folder, cases, args.jobs, args.variants, args.fresh)
             run_all(runs, args.jobs)
-        print(figure_table(folder, cases))
+        table, failures = figure_table(folder, cases)
+        print(table)
         print()
         print(usage_table(folder, cases))
         further = [case for case in cases if case[0] in VARIANT_BENCHES]
         if args.variants and further:
             variants = ("schematic", *map(folder_name, args.variants), "extracted")
+            table, more = figure_table(folder, further, variants)
             print()
-            print(figure_table(folder, further, variants))
+            print(table)
+            failures += more
+        for failure in dict.fromkeys(failures):
+            print(f"extracted: {failure}", file=sys.stderr)
+        if failures:
+            return 1
     except (StudyError, OSError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
