@@ -9,7 +9,7 @@ SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
 .PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op \
 	noise-table noise-contributions lna-tune sizing sizing-smoke \
-	sizing-attempts studies layout-study
+	sizing-attempts studies layout-study layout-speed
 
 all: layout netlist signoff
 
@@ -138,3 +138,15 @@ layout-study: | $(PYTHON)
 	$(PYTHON) -m slatik.bench.extracted --variants $(LAYOUT_VARIANTS)
 	$(PYTHON) -m slatik.layout_study capacitance
 	$(PYTHON) -m slatik.layout_study area
+
+# what would make the extracted runs faster: ngspice's KLU solver, and lna_core extracted with capacitance only; the
+# capacitance-only extraction comes from a copy of signoff/lna.toml with parasitics = "c", and the RC one is
+# extracted again after it
+layout-speed: | $(PYTHON)
+	$(PYTHON) layout/lna.py
+	sed 's/^parasitics = "rc"/parasitics = "c"/' signoff/lna.toml > build/lna_c.toml
+	signoff extract build/lna_c.toml lna_core
+	mkdir -p build/extracted_c && mv build/extracted/lna_core.spice build/extracted_c/lna_core.spice
+	signoff extract signoff/lna.toml lna_core
+	$(PYTHON) -m slatik.bench.extracted --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt enable:tt \
+	  --variants klu c

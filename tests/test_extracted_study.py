@@ -187,7 +187,7 @@ def test_tables_from_runs(tmp_path):
     assert not failures
     assert "14.2" in figures and "11.9" in figures and "-2.3" in figures and "s21_b1 missed" in figures
     usage = extracted.usage_table(tmp_path, [("sp", "tt")])
-    assert "1.5" in usage and "45.0" in usage and " 30 " in usage and "400" in usage
+    assert "1.5" in usage and "45.0" in usage and " 30.0 " in usage and "400" in usage
 
 
 def test_tables_refuse_unlike_runs(tmp_path):
@@ -301,17 +301,29 @@ def test_wiring_resistors_shorted():
         extracted.shorted(EXTRACTED, ("VSS",))
 
 
+DECK = "* sp at tt\n.lib models mos_tt\n.option seed=1 \n.temp 27\n.include cells.spice\n.end\n"
+
+
 def test_variants_named():
     pairs = {("vss", "x"): 2.0}
-    text, note = extracted.variant_text("lump:X", CELLS, EXTRACTED, pairs)
-    assert "clump0 vss x 2f" in text and note.startswith("lumped = 2")
-    text, _ = extracted.variant_text("noc:X", CELLS, EXTRACTED, pairs)
+    deck, text, note = extracted.variant_text("lump:X", CELLS, EXTRACTED, pairs, DECK)
+    assert "clump0 vss x 2f" in text and note.startswith("lumped = 2") and deck == DECK
+    _, text, _ = extracted.variant_text("noc:X", CELLS, EXTRACTED, pairs, DECK)
     assert "Rw0" in text and "Cw0" not in text and "sg13_lv_nmos" not in text
-    text, _ = extracted.variant_text("nor", CELLS, EXTRACTED, pairs)
+    _, text, _ = extracted.variant_text("nor", CELLS, EXTRACTED, pairs, DECK)
     assert "Rw0 x__b x__c 0.001" in text and "Cw0" in text
-    for name in ("lump", "lump:", "short:X", "extracted"):
+    deck, text, _ = extracted.variant_text("klu", CELLS, EXTRACTED, pairs, DECK)
+    assert ".option seed=1 \n.options klu\n.temp 27" in deck and "Rw0 x__b x__c 1.5" in text
+    only = EXTRACTED.replace("Rw0 x__b x__c 1.5\n", "")
+    deck, text, _ = extracted.variant_text("c", CELLS, EXTRACTED, pairs, DECK, only)
+    assert deck == DECK and "Cw0" in text and "Rw0" not in text
+    with pytest.raises(StudyError, match="no capacitance-only netlist"):
+        extracted.variant_text("c", CELLS, EXTRACTED, pairs, DECK)
+    with pytest.raises(StudyError, match="no .option line"):
+        extracted.variant_text("klu", CELLS, EXTRACTED, pairs, "* sp\n.end\n")
+    for name in ("lump", "lump:", "short:X", "extracted", "klu:X"):
         with pytest.raises(StudyError, match="unknown variant"):
-            extracted.variant_text(name, CELLS, EXTRACTED, pairs)
+            extracted.variant_text(name, CELLS, EXTRACTED, pairs, DECK)
     assert extracted.folder_name("lump:X,Y,Z") == "lump_XYZ"
 
 

@@ -6,7 +6,8 @@ the same command under /usr/bin/time, so that both columns, their wall times and
 from one method. Further variants find what moves a figure: the schematic with the extracted capacitance
 of chosen nets lumped in as capacitors between the schematic's nets (lump:NET), and the extracted netlist
 without the capacitors of a net (noc:NET) or with the wiring resistors of a net shorted (nor:NET); noc
-and nor alone take every net.
+and nor alone take every net. Two more measure what would make the extracted runs faster: ngspice's KLU
+solver on the extracted netlist (klu), and a capacitance-only extraction in place of the RC one (c).
 """
 import argparse
 import math
@@ -27,13 +28,15 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
+CAPACITANCE_ONLY = ROOT / "build" / "extracted_c" / "lna_core.spice"
 CELL = "lna_core"
 CASES = (("sp", "tt"), ("sp", "ss_hot_low"), ("noise", "tt"), ("noise", "ss_hot_low"), ("peak", "tt"),
          ("peak", "ss_hot_low"), ("supply", "tt"), ("enable", "tt"), ("kick", "tt"), ("p1db", "tt"))
 VARIANTS = ("schematic", "extracted")
-# the further variants run on the small-signal benches only
+# the variants that find a cause run on the small-signal benches only; those of speed on every bench
 VARIANT_BENCHES = ("sp", "noise", "peak")
-VARIANT_KINDS = ("lump", "noc", "nor")
+VARIANT_KINDS = ("lump", "noc", "nor", "klu", "c")
+SPEED_KINDS = ("klu", "c")
 SHORT_OHM = 1e-3
 # the peak case is the sp bench's deck with a sweep of S21 in both bands in place of its control script
 PEAK_FROM = "sp"
@@ -162,19 +165,34 @@ def shorted(text, nets=()):
     return "\n".join(lines) + "\n"
 
 
-def variant_text(name, schematic, extracted, pairs):
-    """cells.spice of a variant named as on the command line: lump:NET[,NET], noc[:NET], nor[:NET]."""
+def with_klu(deck):
+    """The deck with ngspice's KLU solver chosen after signoff's options."""
+    match = re.search(r"(?im)^\.option\b.*$", deck)
+    if not match:
+        raise StudyError("the deck has no .option line to follow")
+    return deck[:match.end()] + "\n.options klu" + deck[match.end():]
+
+
+def variant_text(name, schematic, extracted, pairs, deck="", capacitance_only=None):
+    """(deck, cells.spice, note) of a variant named as on the command line: lump:NET[,NET], noc[:NET],
+    nor[:NET], klu or c."""
     kind, _, listed = name.partition(":")
     nets = tuple(net for net in listed.split(",") if net)
-    if kind not in VARIANT_KINDS or (kind == "lump" and not listed):
-        raise StudyError(f"unknown variant {name}: lump:NET[,NET...], noc[:NET...] or nor[:NET...]")
+    if kind not in VARIANT_KINDS or (kind == "lump" and not listed) or (kind in SPEED_KINDS and listed):
+        raise StudyError(f"unknown variant {name}: lump:NET[,NET...], noc[:NET...], nor[:NET...], klu or c")
     if kind == "lump":
         nets = () if listed == "all" else nets
         text, total, left = lumped(schematic, CELL, pairs, nets)
-        return text, f"lumped = {total:.4g}\nleft_out = {left:.4g}\n"
+        return deck, text, f"lumped = {total:.4g}\nleft_out = {left:.4g}\n"
+    if kind == "klu":
+        return with_klu(deck), replace_subcircuit(schematic, CELL, extracted), ""
+    if kind == "c":
+        if capacitance_only is None:
+            raise StudyError(f"no capacitance-only netlist {CAPACITANCE_ONLY}")
+        return deck, replace_subcircuit(schematic, CELL, capacitance_only), ""
     core = _subcircuit(extracted, CELL).group(0)
     changed = without_capacitors(core, nets) if kind == "noc" else shorted(core, nets)
-    return replace_subcircuit(schematic, CELL, changed), ""
+    return deck, replace_subcircuit(schematic, CELL, changed), ""
 
 
 def folder_name(variant):
@@ -322,6 +340,11 @@ def prepare(folder, cases, jobs, further=(), fresh=False):
         raise StudyError(f"no extracted netlist {EXTRACTED}; run signoff extract {CONFIG} {CELL}")
     extracted = EXTRACTED.read_text()
     pairs = couplings(EXTRACTED) if any(name.startswith("lump") for name in further) else {}
+    capacitance_only = None
+    if "c" in further:
+        if not CAPACITANCE_ONLY.is_file():
+            raise StudyError(f"no capacitance-only netlist {CAPACITANCE_ONLY}")
+        capacitance_only = CAPACITANCE_ONLY.read_text()
     decks = signoff_decks(folder, cases, jobs)
     made = []
     for bench, corner in cases:
@@ -330,20 +353,23 @@ def prepare(folder, cases, jobs, further=(), fresh=False):
         if bench == "peak":
             deck_text = peak_deck(deck_text)
         schematic = cells.read_text()
-        variants = {"schematic": schematic, "extracted": replace_subcircuit(schematic, CELL, extracted)}
-        if bench in VARIANT_BENCHES:
-            for name in further:
-                variants[folder_name(name)], note = variant_text(name, schematic, extracted, pairs)
-                if note:
-                    (folder / f"{folder_name(name)}.txt").write_text(note)
-        for variant, text in variants.items():
+        variants = {"schematic": (deck_text, schematic),
+                    "extracted": (deck_text, replace_subcircuit(schematic, CELL, extracted))}
+        for name in further:
+            if bench not in VARIANT_BENCHES and name.partition(":")[0] not in SPEED_KINDS:
+                continue
+            *texts, note = variant_text(name, schematic, extracted, pairs, deck_text, capacitance_only)
+            variants[folder_name(name)] = tuple(texts)
+            if note:
+                (folder / f"{folder_name(name)}.txt").write_text(note)
+        for variant, (run_deck, text) in variants.items():
             run = folder / bench / corner / variant
-            if not fresh and finished(run, deck_text, text):
+            if not fresh and finished(run, run_deck, text):
                 continue
             if run.exists():
                 shutil.rmtree(run)
             run.mkdir(parents=True)
-            (run / "run.sp").write_text(deck_text)
+            (run / "run.sp").write_text(run_deck)
             (run / "cells.spice").write_text(text)
             shutil.copy(spiceinit, run / ".spiceinit")
             made.append(run)
@@ -466,15 +492,16 @@ def figure_table(folder, cases, variants=VARIANTS):
 
 
 def usage_table(folder, cases, variants=VARIANTS):
+    """Wall time and peak memory of each variant's run, and its time over the first variant's."""
     folder = Path(folder)
     rows = []
     for bench, corner in cases:
         used = [usage_of(folder / bench / corner / variant) for variant in variants]
         rows.append([bench, corner, *(f"{usage.seconds:.1f}" for usage in used),
-                     f"{used[-1].seconds / used[0].seconds:.0f}",
+                     *(f"{usage.seconds / used[0].seconds:.1f}" for usage in used[1:]),
                      *(f"{usage.megabytes:.0f}" for usage in used)])
-    header = ["bench", "corner", *(f"{variant} s" for variant in variants), "ratio",
-              *(f"{variant} MB" for variant in variants)]
+    header = ["bench", "corner", *(f"{variant} s" for variant in variants),
+              *(f"{variant} / {variants[0]}" for variant in variants[1:]), *(f"{variant} MB" for variant in variants)]
     return simple(header, rows)
 
 
@@ -486,7 +513,9 @@ def main(argv=None):
     parser.add_argument("--variants", nargs="*", default=[], metavar="VARIANT",
                         help="further variants of the sp, noise and peak cases: lump:NET[,NET] or lump:all "
                              "(the schematic with that extracted capacitance), noc[:NET] (the extracted netlist "
-                             "without its capacitors), nor[:NET] (with its wiring resistors shorted)")
+                             "without its capacitors), nor[:NET] (with its wiring resistors shorted); and of "
+                             "every case: klu (the extracted netlist with ngspice's KLU solver), c (a "
+                             "capacitance-only extraction)")
     parser.add_argument("--report", action="store_true", help="only print the tables of an earlier run")
     parser.add_argument("--fresh", action="store_true", help="run again what has run with the same deck")
     args = parser.parse_args(argv)
@@ -511,13 +540,19 @@ def main(argv=None):
         print(table)
         print()
         print(usage_table(folder, cases))
+        causes = [name for name in args.variants if name.partition(":")[0] not in SPEED_KINDS]
+        speeds = [name for name in args.variants if name.partition(":")[0] in SPEED_KINDS]
         further = [case for case in cases if case[0] in VARIANT_BENCHES]
-        if args.variants and further:
-            variants = ("schematic", *map(folder_name, args.variants), "extracted")
-            table, more = figure_table(folder, further, variants)
+        for names, chosen in ((causes, further), (speeds, cases)):
+            if names and chosen:
+                variants = ("schematic", *map(folder_name, names), "extracted")
+                table, more = figure_table(folder, chosen, variants)
+                print()
+                print(table)
+                failures += more
+        if speeds:
             print()
-            print(table)
-            failures += more
+            print(usage_table(folder, cases, ("schematic", "extracted", *map(folder_name, speeds))))
         for failure in dict.fromkeys(failures):
             print(f"extracted: {failure}", file=sys.stderr)
         if failures:
