@@ -131,11 +131,12 @@ studies:
 # and cells is kept, but Magic may number the extracted pieces differently from one extraction to the next, and then
 # every extracted run is repeated
 LAYOUT_VARIANTS := lump:X lump:Y lump:Z lump:X,Y,Z lump:all noc nor
+LAYOUT_JOBS ?= 2
 
 layout-study: | $(PYTHON)
 	$(PYTHON) layout/lna.py
 	signoff extract signoff/lna.toml lna_core
-	$(PYTHON) -m slatik.bench.extracted --variants $(LAYOUT_VARIANTS)
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --variants $(LAYOUT_VARIANTS)
 	$(PYTHON) -m slatik.layout_study capacitance
 	$(PYTHON) -m slatik.layout_study area
 
@@ -148,5 +149,5 @@ layout-speed: | $(PYTHON)
 	signoff extract build/lna_c.toml lna_core
 	mkdir -p build/extracted_c && mv build/extracted/lna_core.spice build/extracted_c/lna_core.spice
 	signoff extract signoff/lna.toml lna_core
-	$(PYTHON) -m slatik.bench.extracted --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt enable:tt \
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt enable:tt \
 	  --variants klu c
