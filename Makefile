@@ -149,5 +149,5 @@ layout-speed: | $(PYTHON)
 	signoff extract build/lna_c.toml lna_core
 	mkdir -p build/extracted_c && mv build/extracted/lna_core.spice build/extracted_c/lna_core.spice
 	signoff extract signoff/lna.toml lna_core
-	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt enable:tt \
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt \
 	  --variants klu c
