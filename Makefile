@@ -136,9 +136,9 @@ LAYOUT_JOBS ?= 2
 layout-study: | $(PYTHON)
 	$(PYTHON) layout/lna.py
 	signoff extract signoff/lna.toml lna_core
-	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --variants $(LAYOUT_VARIANTS)
 	$(PYTHON) -m slatik.layout_study capacitance
 	$(PYTHON) -m slatik.layout_study area
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --variants $(LAYOUT_VARIANTS)
 
 # what would make the extracted runs faster: ngspice's KLU solver, and lna_core extracted with capacitance only; the
 # capacitance-only extraction comes from a copy of signoff/lna.toml with parasitics = "c", and the RC one is
