@@ -34,7 +34,7 @@ CASES = (("sp", "tt"), ("sp", "ss_hot_low"), ("noise", "tt"), ("noise", "ss_hot_
          ("peak", "ss_hot_low"), ("supply", "tt"), ("enable", "tt"), ("kick", "tt"), ("p1db", "tt"))
 VARIANTS = ("schematic", "extracted")
 # the variants that find a cause run on the small-signal benches only; those of speed on every bench
-VARIANT_BENCHES = ("sp", "noise", "peak")
+VARIANT_BENCHES = ("sp", "noise", "peak", "supply")
 VARIANT_KINDS = ("lump", "noc", "nor", "klu", "c")
 SPEED_KINDS = ("klu", "c")
 SHORT_OHM = 1e-3
