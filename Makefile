@@ -9,7 +9,7 @@ SOURCES := $(wildcard slatik/*.py slatik/layout/*.py) layout/catalogue.py
 
 .PHONY: all layout netlist signoff test pytest rings loop-margin saturation-margin pictures clean review lna-op \
 	noise-table noise-contributions lna-tune sizing sizing-smoke \
-	sizing-attempts studies
+	sizing-attempts studies layout-study layout-speed
 
 all: layout netlist signoff
 
@@ -131,3 +131,29 @@ studies:
 	    > build/sizing/$$study.report || exit 1; \
 	  cat build/sizing/$$study.report; \
 	done
+
+# lna_core drawn and extracted in the LNA's benches beside the schematic, with the variants that find what moves a
+# figure, its capacitance at X, Y and Z and its area, for doc/lna.rst; run outside CI. A finished run of the same deck
+# and cells is kept, but Magic may number the extracted pieces differently from one extraction to the next, and then
+# every extracted run is repeated
+LAYOUT_VARIANTS := lump:X lump:Y lump:Z lump:X,Y,Z lump:all noc nor
+LAYOUT_JOBS ?= 2
+
+layout-study: | $(PYTHON)
+	$(PYTHON) layout/lna.py
+	signoff extract signoff/lna.toml lna_core
+	$(PYTHON) -m slatik.layout_study capacitance
+	$(PYTHON) -m slatik.layout_study area
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --variants $(LAYOUT_VARIANTS)
+
+# what would make the extracted runs faster: ngspice's KLU solver, and lna_core extracted with capacitance only; the
+# capacitance-only extraction comes from a copy of signoff/lna.toml with parasitics = "c", and the RC one is
+# extracted again after it
+layout-speed: | $(PYTHON)
+	$(PYTHON) layout/lna.py
+	sed 's/^parasitics = "rc"/parasitics = "c"/' signoff/lna.toml > build/lna_c.toml
+	signoff extract build/lna_c.toml lna_core
+	mkdir -p build/extracted_c && mv build/extracted/lna_core.spice build/extracted_c/lna_core.spice
+	signoff extract signoff/lna.toml lna_core
+	$(PYTHON) -m slatik.bench.extracted --jobs $(LAYOUT_JOBS) --folder build/layout_study/speed --cases sp:tt noise:tt kick:tt \
+	  --variants klu c
