@@ -142,7 +142,7 @@ class Placed:
         self._shapes = {}
 
     def terminals_of(self, net, layer=None):
-        return pins_of(self.pins, net, layer, self.name)
+        return pins_of(self.pins, net, layer, lambda: self.name)
 
     def terminal(self, net, layer=None):
         return self.terminals_of(net, layer)[0]

@@ -46,11 +46,12 @@ class Ring:
 
 
 def pins_of(pins, net, layer, owner):
-    """The terminals of a net, on one layer if given; none is a KeyError naming the owner."""
+    """The terminals of a net, on one layer if given; none is a KeyError naming the owner, which is called
+    for its name only then."""
     found = [pin for pin in pins if pin.net == net and (layer is None or pin.layer == layer)]
     if not found:
         where = f" on {layer}" if layer else ""
-        raise KeyError(f"{owner} has no terminal {net}{where}")
+        raise KeyError(f"{owner()} has no terminal {net}{where}")
     return found
 
 
@@ -83,7 +84,7 @@ class Drawn:
         return list(dict.fromkeys(pin.net for pin in self.pins))
 
     def terminals_of(self, net, layer=None):
-        return pins_of(self.pins, net, layer, f"cell {self.cell.name}")
+        return pins_of(self.pins, net, layer, lambda: f"cell {self.cell.name}")
 
     def terminal(self, net, layer=None):
         return self.terminals_of(net, layer)[0]
