@@ -162,7 +162,7 @@ The change that splits the schematic into lna_core and lna_bias, holds the low-v
      - medium
      - With the servo in lna_bias, Z runs about 100 um to the sense divider. At about 0.1 fF/um that adds 10 fF to Z, a few percent of its capacitance, and lowers the band by about 2 %, where band 2's peak has little room.
      - The sense divider and low-pass (xrzs, xrzb, xczs) sit in lna_core beside Z, so that only ZS crosses to lna_bias, and Z is labelled in the top cell for the kick and supply probes.
-     - The layout issue: the extracted capacitance at Z against a hand calculation, and the probes' paths after the split.
+     - xrzs, xrzb and xczs are in lna_core since commit 788dc5b, Z is lna's own net, labelled on its Metal4 trunk in lna_core, and the benches' probes v(xdut.z) read it unchanged (LNA description, section Schematic split). ``python -m slatik.layout_study capacitance`` on commit b5af3d3 gives the block's wiring at Z as 134.7 fF by Magic and 134.9 fF by hand, far past 10 fF, because of the routing style rather than the servo's divider; listed as study:core_parasitics.
    * - CR3
      - high
      - The sizing tool writes Rf as one rppd. Drawn as four series units it gains a contact head a unit, about 15 % more resistance after extraction, while LVS merges the units and passes. gm3' falls and S11 at BAND high moves out; R1 and R12 likewise.
@@ -177,7 +177,7 @@ The change that splits the schematic into lna_core and lna_bias, holds the low-v
      - high
      - The kick and enable benches first meet an RC netlist when the whole LNA is drawn. A twofold slow-down then puts a bench at its time-out, and a time-out fails.
      - The first layout issue runs enable and kick once at tt on lna_core's extracted netlist, records wall time and peak memory, and projects .ci/run's time with five corners, the samples and the fault copies before the whole LNA is drawn.
-     - The layout issue's note, and .ci/run's time in the note of every LNA issue. The kick runs in 14 s a corner on the schematic since it was split into a short and a long transient, and the enable bench in about 60 s.
+     - ``make layout-study`` ran enable and kick at tt on lna_core's extracted netlist: 47.6 and 10.7 min with 97 and 95 MB, against 78 and 23 s on the schematic, and p1db 81.7 min. The projection for the whole LNA (about 93 minutes on 8 cores) is past CI's limit and is listed as study:ci_time (LNA description, section Area and run time); .ci/run's time is in the note of every LNA issue.
 
 Review of the schematic's second point
 --------------------------------------
