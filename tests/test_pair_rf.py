@@ -1,11 +1,12 @@
 """pair_rf on the catalogue pair and on the single-sided case, against a hand calculation of the gate feed."""
 import os
-import re
 from pathlib import Path
 
 import pytest
 
 from slatik.feed import feed_resistance
+from slatik.layout.block import read_interconnect
+from slatik.layout.kit import KitError
 from slatik.parasitics import wiring_capacitance
 from tests.figures import ROOT, draw_catalogue, load_module, new_layout, parse_figures, simulate
 
@@ -15,21 +16,12 @@ FIGURES = ("rg_a_ohm", "rg_b_ohm", "rg_model_ohm", "cgg_a_ff", "cgg_b_ff", "cgg_
 
 
 def read_itf(path):
-    """Sheet resistance of each conductor and resistance of each via, in ohm."""
-    if not path.is_file():
-        raise FileNotFoundError(f"no interconnect file {path}")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}", line)
-        if not match:
-            continue
-        key = "RPSQ" if match.group(1) == "CONDUCTOR" else "RPV"
-        found = re.search(rf"\b{key}=([0-9.eE+-]+)", match.group(3))
-        if found:
-            values[match.group(2)] = float(found.group(1))
-    for name in ("GatPoly", "Metal1", "Metal3", "Cont", "Via1", "Via2"):
+    """Sheet resistance of each conductor and resistance of each via, in ohm, with the poly and contact values
+    that the gate feed needs."""
+    values = read_interconnect(path)
+    for name in ("GatPoly", "Cont"):
         if name not in values:
-            raise ValueError(f"{path} gives no resistance for {name}")
+            raise KitError(f"{path} gives no resistance for {name}")
     return values
 
 
@@ -225,12 +217,12 @@ def test_figures_missing_or_garbled(text, message):
 
 
 def test_itf_missing(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(KitError, match="no interconnect file"):
         read_itf(tmp_path / "none.itf")
 
 
 def test_itf_without_via(tmp_path):
     garbled = tmp_path / "garbled.itf"
     garbled.write_text("CONDUCTOR Metal1 {THICKNESS=0.42 RPSQ=0.110 }\n")
-    with pytest.raises(ValueError, match="no resistance for GatPoly"):
+    with pytest.raises(KitError, match="gives no resistance for"):
         read_itf(garbled)
