@@ -23,7 +23,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLa
     make test     # runs pytest, the guard-ring, loop-margin and saturation-margin checks, a three-trial run of the
                   # corner optimiser and every signoff run that CI runs
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, `make lna-op` prints the LNA's operating point at tt and `make lna-tune` the peak of its gain at each BAND setting at the five corners (doc/lna.rst), `make noise-table` prints the noise model beside ngspice's noise of each part at tt and ss_hot_low, and `make noise-contributions` the noise figure with Rf shorted and without the M10 and M11 branch (doc/noise_model.rst). `make sizing` runs the corner optimiser's two studies, over the five corners and at tt alone, and prints each chosen point's figures at every corner (doc/sizing.rst); it takes about half an hour on 8 cores.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. `make review` runs the study decks of the design review (doc/design_review.rst) outside CI, `make lna-op` prints the LNA's operating point at tt and `make lna-tune` the peak of its gain at each BAND setting at the five corners (doc/lna.rst), `make noise-table` prints the noise model beside ngspice's noise of each part at tt and ss_hot_low, and `make noise-contributions` the noise figure with Rf shorted and without the M10 and M11 branch (doc/noise_model.rst). `make layout-study` runs the LNA's benches with lna_core's extracted netlist beside the schematic and prints its capacitance at X, Y and Z and its area, and `make layout-speed` the same benches with ngspice's KLU solver and a capacitance-only extraction (doc/lna.rst, section Layout of lna_core); both take hours. `make sizing` runs the corner optimiser's two studies, over the five corners and at tt alone, and prints each chosen point's figures at every corner (doc/sizing.rst); it takes about half an hour on 8 cores.
 
 ## Sign-off
 
