@@ -177,7 +177,7 @@ The change that splits the schematic into lna_core and lna_bias, holds the low-v
      - high
      - The kick and enable benches first meet an RC netlist when the whole LNA is drawn. A twofold slow-down then puts a bench at its time-out, and a time-out fails.
      - The first layout issue runs enable and kick once at tt on lna_core's extracted netlist, records wall time and peak memory, and projects .ci/run's time with five corners, the samples and the fault copies before the whole LNA is drawn.
-     - ``make layout-study`` ran enable and kick at tt on lna_core's extracted netlist: 47.6 and 10.7 min with 97 and 95 MB, against 78 and 23 s on the schematic, and p1db 81.7 min. The projection for the whole LNA (about 93 minutes on 8 cores) is past CI's limit and is listed as study:ci_time (LNA description, section Area and run time); .ci/run's time is in the note of every LNA issue.
+     - ``make layout-study`` ran enable and kick at tt on lna_core's extracted netlist: 47.6 and 10.7 min with 97 and 95 MB, against 78 and 23 s on the schematic, and p1db 81.7 min. The projection for the whole LNA (about 93 minutes on 8 cores) is past CI's limit and is listed as study:ci_time (LNA description, sections Bench time and memory and Area); .ci/run's time is in the note of every LNA issue.
 
 Review of the schematic's second point
 --------------------------------------
