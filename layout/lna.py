@@ -14,7 +14,7 @@ from slatik.layout.geometry import DBU, Terminal, nm  # noqa: E402
 from slatik.layout.kit import load  # noqa: E402
 from slatik.layout.resistor import resistor_array  # noqa: E402
 from slatik.layout.ring import enclose  # noqa: E402
-from slatik.netlist import NetlistError, read_subcircuit, resistor_units  # noqa: E402
+from slatik.netlist import NetlistError, Subcircuit, read_subcircuit, resistor_units  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -92,7 +92,6 @@ def draw_group(layout, group):
 
 
 def _holder(group):
-    from slatik.netlist import Subcircuit
     return Subcircuit(group.name, [], list(group.instances))
 
 
@@ -114,16 +113,6 @@ class Core:
             group.drawn = draw_group(self.layout, group)
         self.block = Block(self.layout, name)
 
-    def place_row(self, names, y, align="bottom", rotation=0, x=0):
-        placed_top = y
-        for name in names:
-            group = self.groups[name]
-            outline = group.drawn.outline.transformed(db.Trans(rotation, False, 0, 0))
-            bottom = y if align == "bottom" else y - outline.height()
-            group.placed = self.block.place(group.drawn, x, bottom, rotation=rotation, name=name)
-            x += outline.width() + GAP
-            placed_top = max(placed_top, bottom + outline.height())
-        return x - GAP, placed_top
 
 
 def main():
@@ -195,7 +184,7 @@ def build(schematic):
     used = {"lower": [], "upper": []}
     for net in routed:
         names = {name for name, _ in pins[net]}
-        if names - upper or net in core_rails_nets():
+        if names - upper or net in SUPPLY:
             used["lower"].append(net)
         if names & upper:
             used["upper"].append(net)
@@ -315,10 +304,6 @@ def build(schematic):
     return core
 
 
-def core_rails_nets():
-    return SUPPLY
-
-
 def assign_tracks(nets, spans):
     """Tracks of a channel by the left-edge rule: nets of one width share a track where their spans keep
     4 um apart."""
@@ -379,42 +364,42 @@ def drop_pin(core, group, pin, track, switch):
             near = pin.box.left
         elif pin.layer == "Metal5":
             near = pin.box.right
-        try:
-            drops.append(block.drop(pin, track, width, switch=switch, trunk_width=wide, near=near))
-            continue
-        except RouteError:
-            pass
-        try:
-            if width > 1000 and pin.layer != "TopMetal1":
-                drops.append(block.drop(pin, track, 1000, switch=switch, trunk_width=wide, near=near))
-                continue
-        except RouteError:
-            pass
-        if count > 1:
-            continue
-        if True:
-            if pin.box.width() < pin.box.height() or pin.layer != "Metal2":
-                drops.append(block.drop(pin, track, width, switch=switch, trunk_width=wide, near=near))
-            # a short strap between gate risers holds no via stack: it is carried out of the cell on its
-            # own metal, to whichever side is clear, and dropped beside it
-            failure = None
-            width = 1000
-            for toward_left in (pin.box.center().x < group.placed.outline.center().x,
-                                pin.box.center().x >= group.placed.outline.center().x):
-                try:
-                    box, end = extend(core, group, pin, width, toward_left)
-                    drops.append(block.drop(end, track, width, switch=switch, trunk_width=wide))
-                except RouteError as error:
-                    failure = error
-                    continue
-                for piece in box:
-                    block.wire(pin.net, pin.layer, piece)
+        widths = [width] + ([1000] if width > 1000 and pin.layer != "TopMetal1" else [])
+        failure = None
+        for tried in widths:
+            try:
+                drops.append(block.drop(pin, track, tried, switch=switch, trunk_width=wide, near=near))
                 break
-            else:
+            except RouteError as error:
+                failure = error
+        else:
+            # one tap of several may be left out; a lone terminal must reach its trunk
+            if count > 1:
+                continue
+            if pin.box.width() < pin.box.height() or pin.layer != "Metal2":
                 raise failure
+            drops.append(drop_beside(core, group, pin, track, switch, wide))
     if not drops:
         raise RouteError(f"lna_core: no tap of {group.name}'s {pin.net} strap reaches its trunk")
     return drops
+
+
+def drop_beside(core, group, pin, track, switch, wide):
+    """A short strap between gate risers holds no via stack: it is carried out of the cell on its own metal,
+    to whichever side is clear, and dropped beside it."""
+    failure = None
+    for toward_left in (pin.box.center().x < group.placed.outline.center().x,
+                        pin.box.center().x >= group.placed.outline.center().x):
+        try:
+            pieces, end = extend(core, group, pin, 1000, toward_left)
+            drop = core.block.drop(end, track, 1000, switch=switch, trunk_width=wide)
+        except RouteError as error:
+            failure = error
+            continue
+        for piece in pieces:
+            core.block.wire(pin.net, pin.layer, piece)
+        return drop
+    raise failure
 
 
 def extend(core, group, pin, width, toward_left):

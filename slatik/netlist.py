@@ -182,12 +182,18 @@ def instance_at(path, top, dotted):
 
 def units_at(path, top, dotted):
     """The resistor units at a dotted path below top, and the path of each unit."""
+    return _units_below(path, top, dotted, resistor_units, "resistor")
+
+
+def _units_below(path, top, dotted, reader, kind):
+    """What reader finds for the last name of a dotted path below top, and the path of each of its units."""
     where, _, name = dotted.rpartition(".")
     try:
-        units = resistor_units(subcircuit_at(path, top, where), name)
+        found = reader(subcircuit_at(path, top, where), name)
     except NetlistError as error:
-        raise NetlistError(f"{path}: no resistor {dotted} below {top}: {error}") from None
-    return units, [f"{where}.{unit.name}" if where else unit.name for unit in units.instances]
+        raise NetlistError(f"{path}: no {kind} {dotted} below {top}: {error}") from None
+    instances = found.instances if isinstance(found, Units) else found
+    return found, [f"{where}.{instance.name}" if where else instance.name for instance in instances]
 
 
 def net_at(path, top, dotted):
@@ -244,9 +250,4 @@ def capacitor_units(subcircuit, name):
 
 def capacitor_units_at(path, top, dotted):
     """The paths of the MIM units of a capacitor at a dotted path below top."""
-    where, _, name = dotted.rpartition(".")
-    try:
-        instances = capacitor_units(subcircuit_at(path, top, where), name)
-    except NetlistError as error:
-        raise NetlistError(f"{path}: no capacitor {dotted} below {top}: {error}") from None
-    return [f"{where}.{instance.name}" if where else instance.name for instance in instances]
+    return _units_below(path, top, dotted, capacitor_units, "capacitor")[1]

@@ -220,7 +220,7 @@ class Block:
         rule = self.vias[layer]
         return rule.wide_space
 
-    def _check(self, net, layer, box, onto=()):
+    def _check(self, net, layer, box):
         """Refuse a shape that comes within the layer's space of another net's metal.
 
         The block's own shapes carry their nets. A primitive's shapes are known by its terminals only: a
