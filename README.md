@@ -2,7 +2,7 @@
 
 slatik is a Python library of layout primitives for the low-voltage CMOS devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos), drawn with klayout.db around the kit's SG13_dev PCells, and the analog blocks built from them. The first block is an inductorless tunable LNA for 1.80 to 1.88 GHz and 2.40 to 2.48 GHz; the next release adds a 3-bit flash ADC for the receiver's RSSI detector.
 
-This release holds the primitive library and its catalogue, the block assembly that places primitives and routes between them, and the LNA's schematic with its benches. The LNA's schematic is split into its signal path, lna_core, and its bias, lna_bias. lna_core is laid out (layout/lna.py) and passes DRC, LVS and RC extraction in its sign-off; lna_bias and the top cell are not drawn yet, so the LNA's rows are still held on the schematic (doc/lna.rst).
+This release holds the primitive library and its catalogue, the block assembly that places primitives and routes between them, and the LNA's schematic with its benches. The LNA's schematic is split into its signal path, lna_core, and its bias, lna_bias. lna_core is laid out (layout/lna.py) and passes DRC and LVS in its sign-off, but with its extracted netlist in the LNA every radio-frequency row misses, so it is to be redrawn. lna_bias and the top cell are not drawn yet, so the LNA's rows are still held on the schematic. There NF misses at 85 C and, over the mismatch samples, in band 1, and S21 misses in band 2 at one crossing of the operating range (doc/lna.rst).
 
 | Primitive | Function | Contents |
 |---|---|---|
