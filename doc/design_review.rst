@@ -232,7 +232,7 @@ The change of this release (the BAND leg on its own rail side, Z at 0.69 of ZR, 
      - low
      - i_on at 1.2 V is 7.61 mA at ff_hot_high and 7.79 mA at the crossing ff, 85 C, wcs, so a reference 2.7 % high there reaches 8 mA. M6 carries 2.86 mA at BAND high against the plan's 1.0 mA for M4, M5 and M6.
      - Trim the BAND-high leg or M8's current, and state the IBIAS tolerance that the row assumes.
-     - partly mended: M4's legs are 5 % smaller, and i_on is 7.53 mA at ff_hot_high on commit 01e055f and 7.37 mA on the sized point (commit c45b035); M6, which carries both M4's and M11's current, carries 1.38 mA at BAND low at tt on 01e055f, and 2.53 mA at BAND high at ss_hot_low on c45b035; at the crossings at 1.2 V i_on is at most 7.54 mA (ff, 85 C, wcs), and reaches 8 mA there with IBIAS about 6 % high (LNA description, section Crossings; study:ibias_tolerance)
+     - partly mended: M4's legs are 5 % smaller, and i_on is 7.53 mA at ff_hot_high on commit 01e055f and 7.37 mA on the sized point (commit c45b035); M6, which carries both M4's and M11's current, carries 1.38 mA at BAND low at tt on 01e055f, and 2.53 mA at BAND high at ss_hot_low on c45b035; at the crossings at 1.2 V on commit 6fdcf6a i_on is at most 7.54 mA (ff, 85 C, wcs), and reaches 8 mA there with IBIAS about 6 % high (LNA description, section Crossings; study:ibias_tolerance)
    * - CRC9
      - low
      - The dwell timer runs before the window comparators are biased: at ss_cold_low TD falls to 0.76 V within 20 ns of EN, and the comparators read outside only because M3's coupling kicks Z up; without the kick the timer would trip before about 40 ns.
